@@ -1,0 +1,38 @@
+# bodring
+
+PYTHON ?= python3
+CONFIG := signoff/bodring.toml
+COSIM_VVP := build/cosim/tdc_logic_cosim.vvp
+
+.PHONY: all cosim unit logic test signoff ci demo tables clean
+
+all: cosim
+
+include rtl/cosim.mk
+
+cosim: $(COSIM_VVP)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	$(MAKE) -s -C tests/logic
+
+# the whole check that CI runs
+test: cosim unit logic signoff
+
+signoff: cosim
+	@echo "open items (signoff/pending):"
+	@sed -e 's/^/  /' signoff/pending
+	signoff run $(CONFIG)
+	$(PYTHON) tools/bench_times.py
+
+# one conversion at tt, printing the codes and the LSB
+demo: cosim
+	signoff sim $(CONFIG) span --corner tt
+
+tables:
+	$(PYTHON) tools/tables.py --out doc/tables
+
+clean:
+	rm -rf build

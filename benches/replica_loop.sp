@@ -1,0 +1,38 @@
+bodring replica bias loop gain
+* supplies and bias
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 50u
+Xbias ibias vbn vbp vsense vdd 0 replica_bias
+
+* loop broken at the replica load gate, closed for DC
+Lbreak vbp vsense 1k
+Cinject vsense inject 1
+Vinject inject 0 dc 0 ac 1
+
+* every vbp load of the converter: ring, taps, drivers, prescalers
+Vrun run 0 0
+Vrunb runb 0 {vdd}
+.include spice/ring.sp
+Xring run runb p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 vbn vbp vdd 0 ring
+Xt0 p0 n0 t0p t0n vbn vbp vdd 0 tap_buffer
+Xt1 p1 n1 t1p t1n vbn vbp vdd 0 tap_buffer
+Xt2 p2 n2 t2p t2n vbn vbp vdd 0 tap_buffer
+Xt3 p3 n3 t3p t3n vbn vbp vdd 0 tap_buffer
+Xt4 p4 n4 t4p t4n vbn vbp vdd 0 tap_buffer
+Xt5 p5 n5 t5p t5n vbn vbp vdd 0 tap_buffer
+
+.control
+op
+ac dec 40 1k 10G
+let loop = -v(vbp) / v(vsense)
+let loop_db = db(loop)
+let loop_deg = 180 * cph(loop) / pi
+
+* margin at the unity-gain frequency
+meas ac dc_gain_db find loop_db at=1k
+meas ac unity_hz when loop_db=0
+meas ac phase_deg find loop_deg when loop_db=0
+let pm_deg = 180 + phase_deg
+print pm_deg
+.endc
+.end

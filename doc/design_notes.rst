@@ -1,0 +1,196 @@
+Design notes
+============
+
+Each note gives a failure met while designing, its cause and the fix. Figures come from
+``signoff sim`` runs of the named bench at the named corner.
+
+Ring and bias
+-------------
+
+Replica OTA could not reach the load bias at ss_cold
+   The first replica loop used an NMOS-input OTA sensing the replica output at vdd - 0.3 V,
+   with triode loads of 2 um per 50 uA. At ss_cold that input sits at 0.78 V and the loads
+   needed vbp near 0.28 V, below the OTA's output range. A PMOS-input OTA with halving
+   dividers came next (see the supply note below), and the present loads need vbp of 0.32 V
+   at ss_cold, which the NMOS-input OTA reaches.
+
+Replica loop closed with positive feedback
+   The first netlist put the replica on the OTA's output side, so a low replica output raised
+   vbp further. The replica now drives the mirror side.
+
+Ring did not oscillate at 0.3 V swing
+   With 0.3 V swing and 2 um of load PMOS per 50 uA, the stage's DC gain was 1.1 and the ring
+   decayed after a few periods. The loads sat close to saturation, so at the crossing each
+   side dropped only 0.095 V and the small-signal load was well below 0.3 V / I. The swing is
+   now 0.4 V.
+
+Ring died at ff_cold with PMOS loads alone
+   With 0.4 V swing, a 12 um pair at 600 uA and 0.8 um of PMOS per 50 uA, the stage gain was
+   1.22 at tt but 1.13 at ff_cold, below the 1.155 that six stages need. There the loads'
+   overdrive is close to the swing, so they are nearly saturated at the low level and soft at
+   the crossing. A wider pair raised the gain but cost 4 ps of LSB at tt. Each load is now an
+   rppd of 1 kohm, which carries two thirds of the current, beside a triode PMOS that the
+   replica trims. The stage gain is 1.58 at tt and 1.49 at ff_cold with a 10 um pair.
+
+Tail reference not connected
+   The ibias diode and the distributed vbn were separate nets in the first netlist, so vbn
+   floated at 0.24 V. An rppd and cmim filter now joins them.
+
+LSB moved 7 % over the supply range
+   With a ground-referenced OTA (PMOS input, NMOS mirror) vbp has to move about 0.19 V between
+   1.08 V and 1.32 V, and the OTA's gain of 13 to 27 (the kit's devices give gm/gds of only 20
+   to 35 at L = 1 um, see doc/tables) let the replica swing fall 1.7 % while the reference drop
+   rose 4.4 %. The load resistance therefore fell with the supply, and the LSB with it (7.4 %
+   at tt). Longer tails (L = 2 um) made it worse (10 %), because they leave saturation at
+   1.08 V. The OTA now has an NMOS input pair and a PMOS mirror, so its balance point and the
+   load gate both sit a fixed drop below vdd. The replica error is under 6 mV at every corner
+   and the LSB moves 3.8 % over the range at tt.
+
+Loop phase margin at the fast corner
+   A 40 um square compensation capacitor with 8/4 um mirror devices gave 54.5 degrees at
+   ff_cold in the first loop. The present loop has 81 to 92 degrees with a 30 um square
+   capacitor.
+
+Prescaler, clock driver and converters
+--------------------------------------
+
+Clock driver overloaded the tap buffer
+   A single 450 uA driver stage with an 8 um pair loaded the 100 uA tap so much that its
+   output swung 87 mV with a 200 ps time constant. The driver is now two stages, a light
+   150 uA input stage with a 2 um pair and a 350 uA output stage.
+
+Pairs above about 50 uA/um had no gain
+   The first tap buffer (1 um pair at 100 uA) and clock driver input (2 um at 150 uA) had a
+   small-signal gain at or below 1. Pairs are kept near 25 uA/um at the crossing.
+
+Latches with triode PMOS loads sat metastable
+   At the fitted vbp the PMOS loads gave only about 4.5 kohm per 2 um at the crossing, so the
+   hold loop gain was about 1 and q stayed near 1.13 V. The latch and driver loads are rppd
+   resistors, three widths of the replica's reference.
+
+Latch headroom at ss_cold
+   The clock pair and the data pair are stacked with about 0.75 V of Vgs each at 1.08 V. The
+   latch tail drain sits at 0.155 V at ss_cold and 0.21 V at ss_hot, below its saturation
+   voltage, so the prescalers get 74 to 76 % of their current and the q swing falls to about
+   0.34 V. The counter still counts at every corner. Not fixed.
+
+Converter duty cycle at ff_cold
+   The converter's falling output was slow, giving 60.5 % duty. The first inverter's PMOS is
+   now 2 um, which raises its threshold (54.5 % at ff_cold).
+
+Prescaler delay is longer than planned
+   The delay d from the stage-3 crossing to a state change is 6.7 to 8.0 LSB, not 2 to 4.
+   It stays within a 2 LSB window over the corners, so the logic's fixed value D is 7.
+
+Samplers and start and stop
+---------------------------
+
+Set-reset latch loaded the regenerative nodes
+   A NAND latch on the StrongARM's regenerative nodes loaded them unequally with its previous
+   state, and the comparator kept its last decision at +-10 mV. Inverter buffers now sit
+   between them and a NOR latch.
+
+Regeneration stalls near mid-rail at ss_cold
+   The NMOS and PMOS thresholds together come close to vdd at ss_cold, so a 1 mV decision
+   takes 1.17 ns. This is within the logic's wait, and is not fixed.
+
+Halt path too slow
+   The first halt went through a flop, the run flop's clear and the run driver in series, 349
+   ps from the halt phase and 851 ps from stop at tt, so the ring could make four stage-3
+   crossings of one polarity after stop and hide a prescaler wrap. The halt flop's slave now
+   gates the run drivers directly (92 ps from the halt phase at tt). halt_phase is taken from
+   stage 2, whose rising edge at phase 8 puts run's fall in the middle of the closer's safe
+   window.
+
+Flop clear too slow for arm
+   The flop's slave node cleared in about 400 ps, so clk_s stayed high 0.9 ns after arm fell.
+   A direct PMOS clear on the slave node fixes it.
+
+Sampler clock and offset
+   The first sampler clock rose in 59 ps and the start and stop paths differed by 39 ps. A
+   three-stage taper from the stop flop's slave gives 38 ps and an 8 ps difference at tt.
+
+Converter too weak for the halt phase at ss_cold
+   At ss_cold the converter on the halt phase reached only 0.76 to 0.9 V at the ring rate, so
+   the halt flop missed edges. The converter now has a 300 uA tail, a 3 um pair and a doubled
+   output inverter.
+
+Halt bench voided by a stopped ring
+   Margin searches found no ph5 edge once the ring had already stopped, and a failed measure
+   voided the run. The bench now searches vectors with sentinel values and counts missed
+   halts.
+
+Halt lands early at tt and ff_cold
+   The CMOS path from the stage-2 tap to run falling is 223 ps at tt, 159 ps at ff_cold and
+   345 ps at ss_cold, a spread of about 5.3 LSB against a 6 LSB window. At ff_cold run falls
+   up to 2.8 LSB before the closer's feedback goes low (0.5 LSB at tt). The closer then makes
+   a full early transition rather than a runt, and the halt bench counts no runt and at most
+   three crossings after stop at every corner. A retiming stage at the stop flop makes the
+   switch up to 2.5 LSB later when stop lands on the halt edge. Open: the path must shrink to
+   about 130 ps at tt or follow the ring.
+
+Logic and measurement
+---------------------
+
+Code read on the edge of valid
+   The first smoke deck read the code at the rising edge of valid, while the output bridges
+   were still switching. Codes are read 2 ns into the valid cycle.
+
+Prescaler delay window too narrow in the test
+   A sweep with d within half an LSB of D cannot catch a trust window shifted by one phase.
+   The logic test also sweeps d at D - 1.75 and D + 1.75.
+
+Logic used the planned prescaler delay
+   The logic's D was 3 while the prescalers' d is about 7.5 LSB. In the first whole-converter
+   runs a wrong trust choice gave codes one lap (12 LSB) off. D is now 7.
+
+Sampler offsets beyond the ramp
+   The fine_dnl bench first ramped the offset samplers over +-20 mV and 7 of 20 mismatch
+   samples found no decision, because the StrongARM's offset sigma is about 10 mV (its
+   regenerative pair adds to the input pair's 5.4 mV). The ramp now spans +-50 mV in 1 mV
+   steps.
+
+Power-up shot too slow
+   The shots bench ran its 3 us power-up with a 10 ps step limit and 600 idle clock edges, and
+   took over 20 CPU minutes. The clock now starts 0.1 us before reset ends and the step limit
+   is the 100 ps print step.
+
+Prescaler bench used the old ring periods
+   The prescaler bench converted d to LSB with the ring periods of the first ring. It now uses
+   the ring bench's periods (302, 332, 354 and 285 ps).
+
+LSB measured over part of the shot
+   The span bench first took the LSB from 50 periods late in the 21 ns shot, while the codes
+   average over the whole shot. It now uses 50 periods from the second crossing on, which
+   fit in the 21 ns shot at ss_hot.
+
+Headroom at ss_cold
+-------------------
+
+The block runs at ss, 1.08 V and -40 C give these levels (ring bench with probes added, and the
+prescaler bench for the latch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - level at ss_cold
+     - note
+   * - vbp, replica OTA output
+     - 0.32 V
+     - NMOS-input OTA with a PMOS mirror; the OTA tail drain is at 0.15 V
+   * - ring stage tail drain, lowest while running
+     - 0.20 V
+     - tail 24/1 um at 600 uA, below its 2 ID/gm of about 0.33 V, so in triode at the low point
+   * - closer tail drain and upper pair sources, lowest
+     - 0.16 V and 0.21 V
+     - the run switch pair adds about 50 mV; the closer's tail current sags at ss_cold
+   * - replica output against its reference
+     - 0.646 V against 0.648 V
+     - 2 mV of error
+   * - latch tail drain
+     - 0.155 V
+     - in triode, 74 % of the latch current
+   * - latch clock pair sources
+     - 0.29 V (track), 0.26 V (hold)
+     - about 0.13 V across the conducting clock device

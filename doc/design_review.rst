@@ -1,0 +1,121 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by reading and hand arithmetic
+against the specification. A second reading of the same plan added cases 12 and 13. The table
+keeps each failing case, its severity, the fix taken and the test or run that covers it. A
+status of *open* means the covering run exists but does not yet pass at every corner, and
+*not run* means the part it needs is a later stage's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - The coarse count steps at stage-3 crossings while the fine index counts from the
+       closer, so at four of six start phases a 1 ns and a 21 ns shot differ by 6 LSB too many.
+     - serious
+     - Assemble in one phase frame: code = 12 m + f, with the lap count m from a prescaler
+       placed against its own crossing (equal to 6 (N_A + N_B) + ((f - 3) mod 6) - 3).
+     - Logic test case 1 (every fine index on both sides of each crossing); span and shots
+       benches.
+     - met at tt
+   * - 2
+     - A prescaler read while its state bits change gives a count one low about one shot in
+       twelve, because its delay d from the crossing was ignored.
+     - serious
+     - Trust a prescaler only where the fine index is 2 or more phases from its crossing plus
+       the fixed design value D; derive the other. D is set from the measured d.
+     - Logic test cases 2 and 2b (stop swept in quarter-LSB steps at d = D - 1.75 to
+       D + 1.75); prescaler bench prints d at every corner.
+     - met in the logic test; d measured 6.7 to 8.0 LSB against D = 7
+   * - 3
+     - One small tap buffer driving eight latch clock pairs leaves a third of the swing at the
+       fast corner.
+     - serious
+     - A tap buffer on every phase for equal loading, and a two-stage clock driver for each
+       prescaler.
+     - Prescaler bench at every corner, including a 220 ps clock at ff_cold, printing missed
+       counts and clock swing.
+     - met; clock time constant still over 30 ps
+   * - 4
+     - A second stop, a start after stop or a stop before start resamples or restarts the ring.
+     - serious
+     - A stop flop in start_stop that only a stop while running can set; it holds the sampler
+       clock and blocks the run flop until arm falls.
+     - Logic test case 3a; start_stop bench (wrong events).
+     - met in block and logic tests; not yet in a whole-converter run
+   * - 5
+     - A halt that meets a feedback edge cuts a closer transition short and can clock a
+       prescaler with a runt.
+     - serious
+     - Retime the halt on a converted ring phase so run falls while the closer's feedback holds
+       the idle level.
+     - Halt bench: stop swept over one ring period at every corner, counting closer runts
+       (project row halt_runts).
+     - no runt at any corner; run can still fall 2.8 LSB early at ff_cold (open)
+   * - 6
+     - A constant offset from the closer to stage 3 and from the start and stop paths fails an
+       absolute 2 LSB row.
+     - minor
+     - Subtract the constant in assembly; compare each shot with the 1 ns shot, so the offset
+       cancels. The shots bench prints the offset.
+     - span and shots benches (offset_lsb).
+     - met at tt
+   * - 7
+     - Input pairs sized small for speed give a worst DNL bin near 0.56 LSB.
+     - serious
+     - Size the ring pairs and samplers for offset (1.56 um2 and 1 um2), then the current.
+       Offset in LSB is only swing-dependent, about 0.003 LSB per mV at 0.4 V.
+     - fine_dnl over the 20-sample mismatch run.
+     - see the results table
+   * - 8
+     - The model takes schematic block delays but is compared with an extracted ring.
+     - serious
+     - Block runs use the netlists that signoff simulates, at the same corner; five stage
+       delays plus the closer's own.
+     - model bench.
+     - not run (the model is a later stage's)
+   * - 9
+     - The benches add up to more CPU time than a 30-minute CI run allows.
+     - serious
+     - Measure every bench's CPU time and keep the table in the README.
+     - README CPU table, from the CI log.
+     - met
+   * - 10
+     - The corner stack brings the slow-corner LSB close to the 25 ps stretch target.
+     - minor
+     - Print the stretch row as unmet with its figure if it is missed.
+     - ring bench at ss_cold and ss_hot.
+     - open
+   * - 11
+     - The 12-bit ripple settles in 4.7 ns at the slow corner.
+     - minor
+     - None needed; the logic waits two 5 ns cycles after it sees the stop.
+     - Logic wait count; flow timing.
+     - flow not run
+   * - 12
+     - After stop the ring runs on through the retiming wait, the retiming flop and the last
+       lap. At the slow corner that can be four or more counts of one prescaler, so the final
+       state equals the sampled state, no wrap is seen and the code is 48 LSB high.
+     - serious
+     - Budget at most three counts of each prescaler from stop to a static ring at every
+       corner and stop phase, retiming included.
+     - Halt bench prints the worst count of crossings after stop (project row halt_crossings,
+       at most 3); logic test case 3b covers 0 to 3 counts after stop.
+     - met at every corner in the halt bench
+   * - 13
+     - A reset released before the replica bias settles registers the prescalers' start
+       states from latches that have no valid swing yet, so the first code is off by 12 LSB
+       per count.
+     - serious
+     - rst_n must stay low until 2 us after the supply and ibias are stable; stated in the
+       port table.
+     - The shots bench starts from a 1 us supply ramp and releases rst_n 2 us after it.
+     - see the results table

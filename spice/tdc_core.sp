@@ -1,0 +1,62 @@
+* bodring analog core
+.subckt tdc_core vdda vss ibias start stop arm fine0 fine1 fine2 fine3 fine4 fine5
++ s_stop0 s_stop1 s_stop2 s_stop3 s_live0 s_live1 s_live2 s_live3 stop_out
+* bias
+Xbias ibias vbn vbp vbp vdda vss replica_bias
+
+* ring and its phase loads
+Xring run runb p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 vbn vbp vdda vss ring
+Xtap0 p0 n0 t0p t0n vbn vbp vdda vss tap_buffer
+Xtap1 p1 n1 t1p t1n vbn vbp vdda vss tap_buffer
+Xtap2 p2 n2 t2p t2n vbn vbp vdda vss tap_buffer
+Xtap3 p3 n3 t3p t3n vbn vbp vdda vss tap_buffer
+Xtap4 p4 n4 t4p t4n vbn vbp vdda vss tap_buffer
+Xtap5 p5 n5 t5p t5n vbn vbp vdda vss tap_buffer
+
+* dummy tap loads, a converter input's worth of wire each
+Xw0p t0p vss cparasitic c=5f
+Xw0n t0n vss cparasitic c=5f
+Xw1p t1p vss cparasitic c=5f
+Xw1n t1n vss cparasitic c=5f
+Xw4p t4p vss cparasitic c=5f
+Xw4n t4n vss cparasitic c=5f
+Xw5p t5p vss cparasitic c=5f
+Xw5n t5n vss cparasitic c=5f
+
+* fine samplers
+Xfine0 p0 n0 clk_s fine0 fineb0 vdda vss strongarm
+Xfine1 p1 n1 clk_s fine1 fineb1 vdda vss strongarm
+Xfine2 p2 n2 clk_s fine2 fineb2 vdda vss strongarm
+Xfine3 p3 n3 clk_s fine3 fineb3 vdda vss strongarm
+Xfine4 p4 n4 clk_s fine4 fineb4 vdda vss strongarm
+Xfine5 p5 n5 clk_s fine5 fineb5 vdda vss strongarm
+
+* complementary counting, A on rising and B on falling stage-3 crossings
+Xdrva t3p t3n cap can vbn vbp vdda vss clk_driver
+Xdrvb t3n t3p cbp cbn vbn vbp vdda vss clk_driver
+Xpsa cap can a0p a0n a1p a1n vbn vbp vdda vss prescaler
+Xpsb cbp cbn b0p b0n b1p b1n vbn vbp vdda vss prescaler
+
+* prescaler states at stop
+Xsa0 a0p a0n clk_s s_stop0 sb0 vdda vss strongarm
+Xsa1 a1p a1n clk_s s_stop1 sb1 vdda vss strongarm
+Xsb0 b0p b0n clk_s s_stop2 sb2 vdda vss strongarm
+Xsb1 b1p b1n clk_s s_stop3 sb3 vdda vss strongarm
+
+* live prescaler states, ripple clocks on the q1 bits
+Xla0 a0p a0n s_live0 vbn vdda vss mcml2cmos
+Xla1 a1p a1n s_live1 vbn vdda vss mcml2cmos
+Xlb0 b0p b0n s_live2 vbn vdda vss mcml2cmos
+Xlb1 b1p b1n s_live3 vbn vdda vss mcml2cmos
+
+* Retime the halt on stage 2, whose rising edge at phase 8 lets run fall in the middle
+* of the window where the closer's feedback is low.
+Xhalt t2p t2n halt_phase vbn vdda vss mcml2cmos
+
+Xctl start stop arm halt_phase run runb clk_s stop_out vdda vss start_stop
+
+* estimated wire loads
+Xwclk clk_s vss cparasitic c=20f
+Xwrun run vss cparasitic c=5f
+Xwrunb runb vss cparasitic c=5f
+.ends tdc_core

@@ -1,0 +1,185 @@
+"""Tests of the measurement code."""
+
+import numpy as np
+import pytest
+
+from tools import measure
+from tools.measure import MeasureError
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# ngspice files
+
+def test_wrdata_reads_named_columns(tmp_path):
+    path = write(tmp_path, "a.txt", "time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    data = measure.read_wrdata(path)
+    assert data["v(b)"][1] == 4
+    assert data["time"][1] == 1e-9
+
+
+@pytest.mark.parametrize("text", ["", "time v(a)\n0 1\n", "time v(a)\n0 1\n1 2 3\n", "time v(a)\n0 x\n1 2\n"])
+def test_wrdata_garbled_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(write(tmp_path, "a.txt", text))
+
+
+def test_wrdata_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt")
+
+
+def test_printed_takes_last_value(tmp_path):
+    path = write(tmp_path, "run.log", "lsb_ps = 2.0e+01\nother = 3\nlsb_ps = 2.5e+01\n")
+    assert measure.read_printed(path, "lsb_ps") == 25
+
+
+def test_printed_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_printed(write(tmp_path, "run.log", "other = 1\n"), "lsb_ps")
+    with pytest.raises(MeasureError):
+        measure.read_printed(write(tmp_path, "run2.log", "lsb_ps = nan\n"), "lsb_ps")
+
+
+# waveforms
+
+def test_period_of_a_known_sine():
+    time = np.linspace(0, 10e-9, 20001)
+    signal = np.sin(2 * np.pi * time / 288e-12 + 0.3)
+    rises = measure.crossings(time, signal, edge="rise")
+    assert measure.mean_period(rises) == pytest.approx(288e-12, rel=1e-4)
+
+
+def test_rising_and_falling_edges_differ():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([-1.0, 1.0, 1.0, -1.0])
+    assert measure.crossings(time, signal, edge="rise") == pytest.approx([0.5])
+    assert measure.crossings(time, signal, edge="fall") == pytest.approx([2.5])
+
+
+def test_one_crossing_has_no_period():
+    with pytest.raises(MeasureError):
+        measure.mean_period([1.0])
+
+
+# converter outputs
+
+def outputs(codes, vdd=1.2, step=0.1e-9):
+    """Valid pulses of 5 ns every 50 ns with the given codes held from each pulse on."""
+    time = np.arange(0, 50e-9 * len(codes) + 20e-9, step)
+    data = {"time": time, "v(valid)": np.zeros_like(time), "v(overflow)": np.zeros_like(time)}
+    for bit in range(18):
+        data[f"v(code{bit})"] = np.zeros_like(time)
+    for index, code in enumerate(codes):
+        start = 20e-9 + 50e-9 * index
+        held = time >= start
+        data["v(valid)"][(time >= start) & (time < start + 5e-9)] = vdd
+        for bit in range(18):
+            data[f"v(code{bit})"][held] = vdd if code >> bit & 1 else 0
+    return data
+
+
+def test_codes_read_in_order():
+    results = measure.read_codes(outputs([41, 1158]), 1.2)
+    assert [code for _, code, _ in results] == [41, 1158]
+    assert results[0][0] == pytest.approx(20e-9, abs=0.2e-9)
+
+
+def test_codes_missing_bit_fails():
+    data = outputs([3])
+    del data["v(code17)"]
+    with pytest.raises(MeasureError):
+        measure.read_codes(data, 1.2)
+
+
+def test_codes_level_between_rails_fails():
+    data = outputs([3])
+    data["v(code4)"][:] = 0.6
+    with pytest.raises(MeasureError):
+        measure.read_codes(data, 1.2)
+
+
+def test_span_error_known_answer():
+    # 20 ns over 25 ps is 800 LSB
+    assert measure.worst_error([40, 841], [1e-9, 21e-9], 25e-12) == pytest.approx(1.0)
+    assert measure.worst_error([40, 839], [1e-9, 21e-9], 25e-12) == pytest.approx(1.0)
+    assert measure.code_errors([40, 1640], [1e-9, 21e-9], 12.5e-12)[1] == pytest.approx(0.0)
+
+
+def test_worst_error_picks_largest_in_either_order():
+    intervals = [1e-9, 2e-9, 3e-9]
+    assert measure.worst_error([0, 43, 78], intervals, 25e-12) == pytest.approx(3.0)
+    assert measure.worst_error([0, 37, 82], intervals, 25e-12) == pytest.approx(3.0)
+
+
+def test_swapped_codes_give_large_error():
+    assert measure.worst_error([841, 40], [1e-9, 21e-9], 25e-12) > 1000
+
+
+def test_bad_lsb_or_lengths_fail():
+    with pytest.raises(MeasureError):
+        measure.worst_error([1, 2], [1e-9, 2e-9], 0)
+    with pytest.raises(MeasureError):
+        measure.worst_error([1], [1e-9], 25e-12)
+    with pytest.raises(MeasureError):
+        measure.worst_error([1, 2], [1e-9], 25e-12)
+
+
+# fine-stage linearity
+
+def test_dnl_of_uniform_edges_is_zero():
+    edges = np.arange(12) * 25e-12
+    assert measure.fine_dnl(edges, 300e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_dnl_of_one_shifted_edge():
+    edges = np.arange(12) * 25e-12
+    edges[5] += 5e-12
+    assert measure.fine_dnl(edges, 300e-12) == pytest.approx(0.2)
+
+
+def test_dnl_offset_over_slope_moves_edge():
+    edges = np.arange(12) * 25e-12
+    offsets = np.zeros(12)
+    offsets[3] = 10e-3
+    slopes = np.full(12, 1e9)
+    # 10 mV at 1 V/ns is 10 ps, 0.4 LSB
+    assert measure.fine_dnl(edges, 300e-12, offsets, slopes) == pytest.approx(0.4)
+    assert measure.fine_dnl(edges, 300e-12, -offsets, slopes) == pytest.approx(0.4)
+
+
+def test_dnl_needs_twelve_edges_in_order():
+    with pytest.raises(MeasureError):
+        measure.fine_dnl(np.arange(11) * 25e-12, 300e-12)
+    edges = np.arange(12) * 25e-12
+    edges[4], edges[5] = edges[5], edges[4]
+    with pytest.raises(MeasureError):
+        measure.fine_dnl(edges, 300e-12)
+
+
+# sampler offset on a ramp
+
+RAMP = dict(clock_first=4e-9, clock_period=2e-9, ramp_start=3.5e-9, ramp_stop=323.5e-9,
+            ramp_from=-0.04, ramp_to=0.04)
+
+
+def test_ramp_offset_known_answer():
+    # the edge at 164 ns samples the ramp 160.5 ns in, 40.125 mV above its start
+    assert measure.ramp_offset(164.3e-9, **RAMP) == pytest.approx(0.000125, abs=1e-9)
+    assert measure.ramp_offset(84.3e-9, **RAMP) == pytest.approx(-0.019875, abs=1e-9)
+
+
+def test_ramp_offset_sign_follows_ramp_direction():
+    falling = dict(RAMP, ramp_from=0.04, ramp_to=-0.04)
+    assert measure.ramp_offset(84.3e-9, **falling) == pytest.approx(0.019875, abs=1e-9)
+
+
+def test_ramp_offset_outside_ramp_fails():
+    with pytest.raises(MeasureError):
+        measure.ramp_offset(2e-9, **RAMP)
+    with pytest.raises(MeasureError):
+        measure.ramp_offset(400e-9, **RAMP)

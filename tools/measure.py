@@ -1,0 +1,164 @@
+"""Measurements on bodring simulation results."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# ngspice files
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def read_printed(path, name):
+    """Value of a 'name = number' line that ngspice printed, the last one if repeated."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)")
+    value = None
+    for line in path.read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            try:
+                value = float(match.group(1))
+            except ValueError:
+                raise MeasureError(f"{path}: {name} is not a number: {match.group(1)}") from None
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{path}: no value for {name}")
+    return value
+
+
+# waveforms
+
+def crossings(time, signal, level=0.0, edge="rise"):
+    """Interpolated times where signal crosses level on the given edge."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal differ in length or are too short")
+    if edge == "rise":
+        index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    elif edge == "fall":
+        index = np.nonzero((signal[:-1] > 0) & (signal[1:] <= 0))[0]
+    else:
+        raise MeasureError(f"unknown edge {edge}")
+    fraction = -signal[index] / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def mean_period(times, skip=0):
+    """Mean spacing of successive crossing times after the first skip of them."""
+    times = np.asarray(times, dtype=float)[skip:]
+    if times.size < 2:
+        raise MeasureError("fewer than two crossings")
+    return (times[-1] - times[0]) / (times.size - 1)
+
+
+# converter outputs
+
+def read_codes(data, vdd, settle=2e-9, width=18):
+    """Codes and overflow flags read settle after each rising edge of valid."""
+    if "time" not in data or "v(valid)" not in data:
+        raise MeasureError("outputs lack time or valid")
+    bits = [f"v(code{bit})" for bit in range(width)]
+    missing = [name for name in bits + ["v(overflow)"] if name not in data]
+    if missing:
+        raise MeasureError(f"outputs lack {', '.join(missing)}")
+    time = data["time"]
+    results = []
+    for edge in crossings(time, data["v(valid)"], vdd / 2, "rise"):
+        sample = np.searchsorted(time, edge + settle)
+        if sample >= time.size:
+            raise MeasureError(f"valid at {edge:.3e} s has no data {settle:.1e} s later")
+        levels = [data[name][sample] for name in bits + ["v(overflow)"]]
+        if any(vdd * 0.2 < level < vdd * 0.8 for level in levels):
+            raise MeasureError(f"an output is between levels {settle:.1e} s after valid at {edge:.3e} s")
+        code = sum(1 << bit for bit, level in enumerate(levels[:width]) if level > vdd / 2)
+        results.append((edge, code, levels[width] > vdd / 2))
+    return results
+
+
+def code_errors(codes, intervals, lsb):
+    """Error of each code against the first code plus its interval difference over lsb."""
+    if len(codes) != len(intervals) or len(codes) < 2:
+        raise MeasureError("need a code for every interval, two at least")
+    if not lsb > 0:
+        raise MeasureError("lsb must be positive")
+    return [(code - codes[0]) - (interval - intervals[0]) / lsb
+            for code, interval in zip(codes, intervals)]
+
+
+def worst_error(codes, intervals, lsb):
+    """Largest magnitude among code_errors."""
+    return max(abs(error) for error in code_errors(codes, intervals, lsb))
+
+
+# fine-stage linearity
+
+def fine_dnl(crossing_times, period, offsets=None, slopes=None):
+    """Worst DNL of the twelve fine bins, in LSB.
+
+    crossing_times are the twelve crossing instants of one ring period in phase order. A sampler
+    offset (V) over its edge slope (V/s) moves the decision point of its bin edge.
+    """
+    edges = np.asarray(crossing_times, dtype=float)
+    if edges.size != 12:
+        raise MeasureError(f"need 12 crossings, got {edges.size}")
+    if offsets is not None:
+        offsets = np.asarray(offsets, dtype=float)
+        slopes = np.asarray(slopes, dtype=float)
+        if offsets.shape != edges.shape or slopes.shape != edges.shape or np.any(slopes == 0):
+            raise MeasureError("offsets and slopes must give 12 nonzero values")
+        edges = edges + offsets / slopes
+    widths = np.diff(np.append(edges, edges[0] + period))
+    if np.any(widths <= 0):
+        raise MeasureError("bin edges out of order")
+    lsb = period / 12
+    return float(np.max(np.abs(widths / lsb - 1)))
+
+
+def ramp_offset(decision_time, clock_first, clock_period, ramp_start, ramp_stop, ramp_from, ramp_to,
+                clock_edge=0.0):
+    """Input offset of a sampler clocked on a slow ramp, from its first high decision.
+
+    The decision belongs to the last clock edge before it, and the offset is the ramp's value at
+    the middle of that edge.
+    """
+    if not clock_period > 0 or not ramp_stop > ramp_start:
+        raise MeasureError("clock period and ramp length must be positive")
+    edges = int((decision_time - clock_first) // clock_period)
+    if edges < 0:
+        raise MeasureError(f"decision at {decision_time:.3e} s comes before the first clock edge")
+    sample = clock_first + edges * clock_period + clock_edge / 2
+    if not ramp_start <= sample <= ramp_stop:
+        raise MeasureError(f"decision at {decision_time:.3e} s lies outside the ramp")
+    rate = (ramp_to - ramp_from) / (ramp_stop - ramp_start)
+    return ramp_from + rate * (sample - ramp_start)
