@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/bodring.toml
 COSIM_VVP := build/cosim/tdc_logic_cosim.vvp
 
-.PHONY: all cosim unit logic test signoff ci demo tables clean
+.PHONY: all cosim unit logic test signoff demo tables clean
 
 all: cosim
 
@@ -30,6 +30,7 @@ signoff: cosim
 # one conversion at tt, printing the codes and the LSB
 demo: cosim
 	signoff sim $(CONFIG) span --corner tt
+	@grep -E "LSB of|shot of" build/signoff/bodring.sim.span/spec/span/tt/post.log
 
 tables:
 	$(PYTHON) tools/tables.py --out doc/tables

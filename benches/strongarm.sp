@@ -46,6 +46,7 @@ let expect[5] = 1
 let expect[6] = -1
 let wrong10 = 0
 let wrong1 = 0
+let done = vector(7)
 let k = 0
 while k < 7
   let tsamp = 2.3n + k * 2n
@@ -59,7 +60,9 @@ while k < 7
   if abs(dq - dqb) > 0.9 * v(vdd)[0]
     let full = 1
   end
+  let done[k] = 1
   if (sign <> expect[k]) | (full = 0)
+    let done[k] = 0
     if k < 3
       let wrong10 = wrong10 + 1
     else
@@ -70,18 +73,30 @@ while k < 7
 end
 echo "strongarm bench: decisions checked"
 
-* time clock to the rising output
+* Time clock to the rising output only where this decision and the one before finished right,
+* because after a stalled decision the latch may not toggle.
 let tcq = vector(7)
+let timed = done
+let k = 1
+while k < 7
+  if done[k - 1] = 0
+    let timed[k] = 0
+  end
+  let k = k + 1
+end
 let k = 0
 while k < 7
   let tlo = 0.8n + k * 2n
-  meas tran tclk when v(clk)=$&half rise=1 td=$&tlo
-  if expect[k] > 0
-    meas tran tout when v(q)=$&half rise=1 td=$&tlo
-  else
-    meas tran tout when v(qb)=$&half rise=1 td=$&tlo
+  let tcq[k] = 0
+  if timed[k] > 0
+    meas tran tclk when v(clk)=$&half rise=1 td=$&tlo
+    if expect[k] > 0
+      meas tran tout when v(q)=$&half rise=1 td=$&tlo
+    else
+      meas tran tout when v(qb)=$&half rise=1 td=$&tlo
+    end
+    let tcq[k] = tout - tclk
   end
-  let tcq[k] = tout - tclk
   let k = k + 1
 end
 if wrong10 = 0
