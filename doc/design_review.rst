@@ -25,7 +25,7 @@ status of *open* means the covering run exists but does not yet pass at every co
        placed against its own crossing (equal to 6 (N_A + N_B) + ((f - 3) mod 6) - 3).
      - Logic test case 1 (every fine index on both sides of each crossing); span and shots
        benches.
-     - met at tt
+     - met at every corner (span) and at tt (shots)
    * - 2
      - A prescaler read while its state bits change gives a count one low about one shot in
        twelve, because its delay d from the crossing was ignored.
@@ -33,8 +33,9 @@ status of *open* means the covering run exists but does not yet pass at every co
      - Trust a prescaler only where the fine index is 2 or more phases from its crossing plus
        the fixed design value D; derive the other. D is set from the measured d.
      - Logic test cases 2 and 2b (stop swept in quarter-LSB steps at d = D - 1.75 to
-       D + 1.75); prescaler bench prints d at every corner.
-     - met in the logic test; d measured 6.7 to 8.0 LSB against D = 7
+       D + 1.75); prescaler bench prints d at every corner (project row prescaler_delay,
+       5.5 to 8.5 LSB).
+     - met; d is 7.4 to 7.7 LSB against D = 7
    * - 3
      - One small tap buffer driving eight latch clock pairs leaves a third of the swing at the
        fast corner.
@@ -71,10 +72,10 @@ status of *open* means the covering run exists but does not yet pass at every co
    * - 7
      - Input pairs sized small for speed give a worst DNL bin near 0.56 LSB.
      - serious
-     - Size the ring pairs and samplers for offset (1.56 um2 and 1 um2), then the current.
-       Offset in LSB is only swing-dependent, about 0.003 LSB per mV at 0.4 V.
+     - Size the samplers for offset (1 um2), keep the ring pair at 1.3 um2, then set the
+       current. Crossing slopes of about 9 V/ns make an offset cost about 0.005 LSB per mV.
      - fine_dnl over the 20-sample mismatch run.
-     - see the results table
+     - met, worst bin 0.26 LSB
    * - 8
      - The model takes schematic block delays but is compared with an extracted ring.
      - serious
@@ -93,7 +94,7 @@ status of *open* means the covering run exists but does not yet pass at every co
      - minor
      - Print the stretch row as unmet with its figure if it is missed.
      - ring bench at ss_cold and ss_hot.
-     - open
+     - unmet: 27.6 ps at ss_cold and 29.5 ps at ss_hot, printed as a stretch row
    * - 11
      - The 12-bit ripple settles in 4.7 ns at the slow corner.
      - minor
@@ -117,5 +118,6 @@ status of *open* means the covering run exists but does not yet pass at every co
      - serious
      - rst_n must stay low until 2 us after the supply and ibias are stable; stated in the
        port table.
-     - The shots bench starts from a 1 us supply ramp and releases rst_n 2 us after it.
-     - see the results table
+     - The shots bench starts from a 1 us supply ramp and releases rst_n 2 us after it; its
+       four codes are within 0.47 LSB.
+     - met at tt

@@ -31,12 +31,46 @@ RTL in ngspice's d_cosim, and nothing is drawn yet.
 
 ## Results
 
-The table holds every row of the specification. Each figure comes from the run named in its
-last column; *schematic* means the transistor schematic with estimated wire loads, and rows that
-need a drawn or extracted block or the real-number model are not measured yet. The sign-off
-verdict is SIGNOFF OPEN, with every miss listed in `signoff/pending`.
+The table holds every row of the specification, then the rows that the project adds for its
+own blocks. Every figure comes from one run: `.ci/run` on a clean clone of commit `ce5380b`,
+2026-12-22, which ended SIGNOFF OPEN. The worst value over the listed corners is given, with the
+range where there are several. *schematic* means the transistor schematic with estimated wire
+loads. Nothing is drawn yet, so the rows that the specification holds to an extracted ring are
+judged on the schematic for now.
 
-RESULTS_TABLE
+| row | limit | figure | corners | source | status |
+|---|---|---|---|---|---|
+| lsb | at most 35 ps | 29.5 ps (23.8 to 29.5) | tt, ss_cold, ss_hot, ff_cold | schematic | met on the schematic, extraction open |
+| lsb_supply | at most 4 % | 9.54 % (2.23 to 9.54) | tt, ss_cold, ss_hot, ff_cold | schematic | open: 6.3 % at ss_cold, 9.5 % at ss_hot |
+| lsb_slow (stretch) | at most 25 ps | 29.5 ps (27.6 to 29.5) | ss_cold, ss_hot | schematic | unmet, printed only |
+| function_tt | at most 2 LSB | 0.47 LSB | tt | schematic | met |
+| span_error | at most 2 LSB | 0.95 LSB (0.006 to 0.95) | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| full_scale | at least 40 ns | 41.0 ns, no overflow | ff_cold | schematic | met |
+| dnl | at most 0.5 LSB | 0.26 LSB (0.056 to 0.26), 20 mismatch samples | tt | schematic | met |
+| power | at most 12 mW | 9.35 mW, logic not included | tt | schematic | met for the transistors |
+| phase_margin | at least 55 deg | 86.1 deg (86.1 to 94.9) | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| startup | at most 5 % | 1.26 % (0.43 to 1.26) | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| model_agreement | at most 3 % | not measured | | model | open, no model yet |
+| inl (stretch) | at most 1 LSB | not measured | | model | open, no model yet |
+| logic_bench | 0 failures | 0 of 902 checks | RTL | Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
+| flow_violations | 0 | not measured | | flow | open, flow not run yet |
+| flow_slack_slow | at least 0 ns | not measured | | flow | open, flow not run yet |
+| flow_slack_fast | at least 0 ns | not measured | | flow | open, flow not run yet |
+| prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| prescaler_delay | 5.5 to 8.5 LSB | 7.4 to 7.7 LSB | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| converter_duty_low, _high | 40 to 60 % | 52.8 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| sampler_resolution | 0 wrong decisions | 2 at ss_hot, 0 elsewhere | tt, ss_cold, ss_hot, ff_cold | schematic | open at ss_hot |
+| start_stop_events | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| halt_crossings | at most 3 | 3 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| halt_runts | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+
+The converter's offset (the 1 ns shot's code less 1 ns over the LSB) is -1.1 LSB at tt in the
+same run's shots bench. The power row covers the analog core and its bias current. The logic
+runs as RTL in the cosimulation, so its share is not in the figure; the plan budgets 0.5 mW for
+it, which would bring the total to about 9.9 mW. `signoff/pending` lists every open row with
+its reason, and also the parts that are not built yet: the drawn core, the model, the flow,
+two of the four planted faults and the longer sweeps.
 
 ## Ports
 
@@ -92,4 +126,26 @@ the logic's directed test, prints `signoff/pending` and runs `signoff run signof
 
 ## Bench run times
 
-CPU_TABLE
+`make test` prints these times after the sign-off run. The figures below come from the same
+clean-clone run. Each run is one ngspice thread, and signoff runs benches side by side, so the
+whole `.ci/run` took 11.6 minutes of wall time for 75 minutes of simulation on 8 cores.
+
+| bench | runs | minutes |
+|---|---|---|
+| fine_dnl | 20 | 23.1 |
+| span | 4 | 14.1 |
+| halt | 4 | 9.2 |
+| shots | 1 | 7.9 |
+| ring_supply | 4 | 5.5 |
+| full_scale | 1 | 4.7 |
+| prescaler | 4 | 4.2 |
+| ring | 4 | 2.9 |
+| start_stop | 4 | 1.9 |
+| logic | 1 | 0.6 |
+| mcml2cmos | 4 | 0.3 |
+| strongarm | 4 | 0.2 |
+| startup | 4 | 0.1 |
+| replica_loop | 4 | 0.0 |
+| total | 63 | 74.5 |
+
+The two planted faults (a swapped replica OTA input and a wrong Johnson state order) add 35 s.
