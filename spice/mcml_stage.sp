@@ -1,9 +1,9 @@
 * MCML buffer stage
 .subckt mcml_stage inp inn outp outn vbn vbp vdd vss
-* tail, twelve 50 uA units
+* tail, twelve 50 uA units, 2 ID/gm of 0.33 to 0.40 V in the gm/ID table
 XMtail tail vbn vss vss sg13_lv_nmos w=24u l=1u ng=12
 
-* input pair, 30 uA/um at the crossing for gm/ID near 10
+* input pair, 30 uA/um at the crossing, gm/ID 9.2 at tt in the body-biased gm/ID table
 XMinp outn inp tail vss sg13_lv_nmos w=10u l=0.13u ng=5
 XMinn outp inn tail vss sg13_lv_nmos w=10u l=0.13u ng=5
 

@@ -183,3 +183,8 @@ def test_ramp_offset_outside_ramp_fails():
         measure.ramp_offset(2e-9, **RAMP)
     with pytest.raises(MeasureError):
         measure.ramp_offset(400e-9, **RAMP)
+
+
+def test_wrdata_without_header_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(write(tmp_path, "a.txt", "0 1\n1 2\n2 3\n"))

@@ -18,10 +18,12 @@ def read_wrdata(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two data rows")
     names = lines[0].split()
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}: no header of vector names")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -35,6 +37,14 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
     return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
 
 
 def read_printed(path, name):
