@@ -32,7 +32,7 @@ RTL in ngspice's d_cosim, and nothing is drawn yet.
 ## Results
 
 The table holds every row of the specification, then the rows that the project adds for its
-own blocks. Every figure comes from one run: `.ci/run` on a clean clone of commit `ce5380b`,
+own blocks. Every figure comes from one run: `.ci/run` on a clean clone of commit `fa30f7f`,
 2026-12-22, which ended SIGNOFF OPEN. The worst value over the listed corners is given, with the
 range where there are several. *schematic* means the transistor schematic with estimated wire
 loads. Nothing is drawn yet, so the rows that the specification holds to an extracted ring are
@@ -128,24 +128,24 @@ the logic's directed test, prints `signoff/pending` and runs `signoff run signof
 
 `make test` prints these times after the sign-off run. The figures below come from the same
 clean-clone run. Each run is one ngspice thread, and signoff runs benches side by side, so the
-whole `.ci/run` took 11.6 minutes of wall time for 75 minutes of simulation on 8 cores.
+whole `.ci/run` took 10.6 minutes of wall time for 67 minutes of simulation on 8 cores.
 
 | bench | runs | minutes |
 |---|---|---|
-| fine_dnl | 20 | 23.1 |
-| span | 4 | 14.1 |
-| halt | 4 | 9.2 |
-| shots | 1 | 7.9 |
-| ring_supply | 4 | 5.5 |
-| full_scale | 1 | 4.7 |
-| prescaler | 4 | 4.2 |
-| ring | 4 | 2.9 |
-| start_stop | 4 | 1.9 |
-| logic | 1 | 0.6 |
-| mcml2cmos | 4 | 0.3 |
+| fine_dnl | 20 | 20.9 |
+| span | 4 | 12.8 |
+| halt | 4 | 8.6 |
+| shots | 1 | 7.1 |
+| ring_supply | 4 | 4.6 |
+| full_scale | 1 | 4.4 |
+| prescaler | 4 | 3.5 |
+| ring | 4 | 2.4 |
+| start_stop | 4 | 1.5 |
+| logic | 1 | 0.5 |
+| mcml2cmos | 4 | 0.2 |
 | strongarm | 4 | 0.2 |
 | startup | 4 | 0.1 |
 | replica_loop | 4 | 0.0 |
-| total | 63 | 74.5 |
+| total | 63 | 66.9 |
 
-The two planted faults (a swapped replica OTA input and a wrong Johnson state order) add 35 s.
+The two planted faults (a swapped replica OTA input and a wrong Johnson state order) add 32 s.
