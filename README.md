@@ -9,8 +9,9 @@ The ring is differential, so the rising and falling crossings of a stage are the
 one symmetric edge. Two MCML divide-by-4 prescalers count the rising and the falling crossings
 of stage 3 and feed separate ripple counters, and the logic adds the two counts. Any difference
 between the two half-cycles therefore averages out within every period. A replica-bias loop sets
-the swing of every MCML stage from a resistor and a bench current, so the stage delay follows
-neither the supply nor the temperature to first order.
+the swing of every MCML stage from a resistor and a bench current, so that the stage delay
+follows neither the supply nor the temperature to first order. The first cut still moves up to
+9.5 % over the supply range at the slow corners (see the results).
 
 This is the first build stage: every block is a first-cut transistor circuit, the logic runs as
 RTL in ngspice's d_cosim, and nothing is drawn yet.
@@ -93,7 +94,7 @@ prescalers' start states as it leaves reset.
 
 ## Use
 
-You need the machine's EDA set: ngspice 45 with its XSPICE code models, Icarus Verilog, Yosys,
+You need the machine's EDA set: ngspice 45 with its XSPICE code models, Icarus Verilog,
 the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command
 `signoff`. The project judges itself only with `signoff`, and only its last line SIGNOFF PASS
 means signed off.
