@@ -115,6 +115,12 @@ Converter too weak for the halt phase at ss_cold
    the halt flop missed edges. The converter now has a 300 uA tail, a 3 um pair and a doubled
    output inverter.
 
+Sampler bench voided at ss_hot
+   At ss_hot two 1 mV decisions were unfinished when the bench read them, and the next
+   clock-to-output measure then found no edge, which voided the run. The bench now times only
+   decisions that, with the one before, finished right, so the unfinished ones are counted
+   as resolution errors instead.
+
 Halt bench voided by a stopped ring
    Margin searches found no ph5 edge once the ring had already stopped, and a failed measure
    voided the run. The bench now searches vectors with sentinel values and counts missed
@@ -136,6 +142,22 @@ Code read on the edge of valid
    The first smoke deck read the code at the rising edge of valid, while the output bridges
    were still switching. Codes are read 2 ns into the valid cycle.
 
+Outputs unknown until the first clock
+   The RTL's reset acts on a falling rst_n, and an event-driven model sees no edge at time
+   zero, so a bench that holds rst_n low from the start left arm at half supply until the
+   first clock. With the clock held off during power-up, arm floated for 2.9 us. The shots
+   bench now drops rst_n at 0.5 ns.
+
+Testbench race on valid
+   The first logic testbench checked the count of valid pulses in the same time step as the
+   monitor that counts them. Each check now waits 1 ps.
+
+Planted wrap-check bug not caught
+   A first planted logic bug made the wrap check after stop also fire when no count came
+   after stop. The test did not catch it, because the halt always leaves at least one count
+   after stop on the prescaler that the logic trusts, so the case cannot occur. The planted
+   logic fault is a wrong Johnson state order instead.
+
 Prescaler delay window too narrow in the test
    A sweep with d within half an LSB of D cannot catch a trust window shifted by one phase.
    The logic test also sweeps d at D - 1.75 and D + 1.75.
@@ -154,6 +176,19 @@ Power-up shot too slow
    The shots bench ran its 3 us power-up with a 10 ps step limit and 600 idle clock edges, and
    took over 20 CPU minutes. The clock now starts 0.1 us before reset ends and the step limit
    is the 100 ps print step.
+
+Second shot missed in the shots bench
+   The logic rearms about 25 ns after valid, and the second start came just before arm rose,
+   so the second shot gave no code. The four shots now start 70 to 85 ns apart.
+
+Power read from a parameter in the control block
+   The shots bench multiplied the supply current by {vdd}, which ngspice does not substitute
+   inside a control block, and the run was voided. It now averages the supply node itself.
+
+Delay table left from the first stage design
+   The MCML delay table was generated before the loads changed to rppd beside a PMOS, so it
+   described a stage that no longer existed. tools/tables.py was run again and the table
+   regenerated.
 
 Prescaler bench used the old ring periods
    The prescaler bench converted d to LSB with the ring periods of the first ring. It now uses

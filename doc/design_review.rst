@@ -5,7 +5,9 @@ The architecture was reviewed before any circuit was drawn, by reading and hand 
 against the specification. A second reading of the same plan added cases 12 and 13. The table
 keeps each failing case, its severity, the fix taken and the test or run that covers it. A
 status of *open* means the covering run exists but does not yet pass at every corner, and
-*not run* means the part it needs is a later stage's.
+*not run* means the part it needs is a later stage's. The statuses and their figures come from
+the clean-clone ``.ci/run`` of commit ``fa30f7f`` on 2026-12-22, the run that the README's
+results table names.
 
 .. list-table::
    :header-rows: 1
