@@ -1,26 +1,27 @@
 * MCML clock driver
 .subckt clk_driver inp inn outp outn vbn vbp vdd vss
 * input stage tail, three 50 uA units
-XMtail1 tail1 vbn vss vss sg13_lv_nmos w=6u l=1u ng=3
+XMtail1 tail1 vbn vss vss sg13_lv_nmos w=18u l=0.5u ng=3
 
 * small input pair, light load on the tap buffer
 XMinp1 midn inp tail1 vss sg13_lv_nmos w=2u l=0.13u
 XMinn1 midp inn tail1 vss sg13_lv_nmos w=2u l=0.13u
 
-* Use three widths of the replica's rppd reference instead of PMOS loads, so the swing tracks the
-* ring's without vbp, which stays unused.
+* Use rppd loads of 2.7 kohm instead of PMOS loads, for a 0.4 V swing without vbp, which stays
+* unused.
 XRlp1 vdd midp vss rppd w=1.5u l=15.4u
 XRln1 vdd midn vss rppd w=1.5u l=15.4u
 
 * output stage tail, seven 50 uA units
-XMtail2 tail2 vbn vss vss sg13_lv_nmos w=14u l=1u ng=7
+XMtail2 tail2 vbn vss vss sg13_lv_nmos w=42u l=0.5u ng=7
 
 * output pair
 XMinp2 outn midp tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMinn2 outp midn tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* output loads, 0.3 V swing, and a common resistor that drops both levels by 0.1 V
-XRshift vdd top vss rppd w=10.5u l=11.4u
+* Output loads for a 0.3 V swing, and a common resistor that drops both levels by 25 mV. A
+* larger drop starves the latch tails at ss_hot, because their clock pair then works in triode.
+XRshift vdd top vss rppd w=42u l=11.4u
 XRlp top outp vss rppd w=3.5u l=11.4u
 XRln top outn vss rppd w=3.5u l=11.4u
 .ends clk_driver

@@ -1,7 +1,7 @@
 * MCML to CMOS converter
 .subckt mcml2cmos inp inn out vbn vdd vss
 * tail, six 50 uA units for a full-swing mirror node at the ring rate
-XMtail tail vbn vss vss sg13_lv_nmos w=12u l=1u ng=6
+XMtail tail vbn vss vss sg13_lv_nmos w=36u l=0.5u ng=6
 
 * input pair, wide enough to keep the tail out of triode at ss_cold
 XMinp mirror inp tail vss sg13_lv_nmos w=3u l=0.13u ng=2

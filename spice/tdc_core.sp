@@ -4,6 +4,11 @@
 * bias
 Xbias ibias vbn vbp vbp vdda vss replica_bias
 
+* Give the blocks that switch with the prescaler states their own filtered tail bias, so their
+* kicks never reach the ring's tails and the period does not depend on the states at start.
+Xrvbna vbn vbna vss rppd w=0.5u l=20u
+Xcvbna vbna vss cap_cmim w=20u l=20u
+
 * ring and its phase loads
 Xring run runb p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 vbn vbp vdda vss ring
 Xtap0 p0 n0 t0p t0n vbn vbp vdda vss tap_buffer
@@ -32,10 +37,10 @@ Xfine4 p4 n4 clk_s fine4 fineb4 vdda vss strongarm
 Xfine5 p5 n5 clk_s fine5 fineb5 vdda vss strongarm
 
 * complementary counting, A on rising and B on falling stage-3 crossings
-Xdrva t3p t3n cap can vbn vbp vdda vss clk_driver
-Xdrvb t3n t3p cbp cbn vbn vbp vdda vss clk_driver
-Xpsa cap can a0p a0n a1p a1n vbn vbp vdda vss prescaler
-Xpsb cbp cbn b0p b0n b1p b1n vbn vbp vdda vss prescaler
+Xdrva t3p t3n cap can vbna vbp vdda vss clk_driver
+Xdrvb t3n t3p cbp cbn vbna vbp vdda vss clk_driver
+Xpsa cap can a0p a0n a1p a1n vbna vbp vdda vss prescaler
+Xpsb cbp cbn b0p b0n b1p b1n vbna vbp vdda vss prescaler
 
 * prescaler states at stop
 Xsa0 a0p a0n clk_s s_stop0 sb0 vdda vss strongarm
@@ -44,14 +49,14 @@ Xsb0 b0p b0n clk_s s_stop2 sb2 vdda vss strongarm
 Xsb1 b1p b1n clk_s s_stop3 sb3 vdda vss strongarm
 
 * live prescaler states, ripple clocks on the q1 bits
-Xla0 a0p a0n s_live0 vbn vdda vss mcml2cmos
-Xla1 a1p a1n s_live1 vbn vdda vss mcml2cmos
-Xlb0 b0p b0n s_live2 vbn vdda vss mcml2cmos
-Xlb1 b1p b1n s_live3 vbn vdda vss mcml2cmos
+Xla0 a0p a0n s_live0 vbna vdda vss mcml2cmos
+Xla1 a1p a1n s_live1 vbna vdda vss mcml2cmos
+Xlb0 b0p b0n s_live2 vbna vdda vss mcml2cmos
+Xlb1 b1p b1n s_live3 vbna vdda vss mcml2cmos
 
 * Retime the halt on stage 2, whose rising edge at phase 8 lets run fall in the middle
 * of the window where the closer's feedback is low.
-Xhalt t2p t2n halt_phase vbn vdda vss mcml2cmos
+Xhalt t2p t2n halt_phase vbna vdda vss mcml2cmos
 
 Xctl start stop arm halt_phase run runb clk_s stop_out vdda vss start_stop
 

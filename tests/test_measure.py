@@ -188,3 +188,84 @@ def test_ramp_offset_outside_ramp_fails():
 def test_wrdata_without_header_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(write(tmp_path, "a.txt", "0 1\n1 2\n2 3\n"))
+
+
+# period over shots
+
+def test_bursts_split_at_gaps():
+    times = np.concatenate([np.arange(10) * 0.3e-9, 100e-9 + np.arange(5) * 0.3e-9])
+    bursts = measure.split_bursts(times, 2e-9)
+    assert [len(burst) for burst in bursts] == [10, 5]
+    assert bursts[1][0] == pytest.approx(100e-9)
+
+
+@pytest.mark.parametrize("times", [[], [2e-9, 1e-9]])
+def test_bursts_of_bad_crossings_fail(times):
+    with pytest.raises(MeasureError):
+        measure.split_bursts(times, 2e-9)
+
+
+def test_window_periods_follow_a_slowing_ring():
+    periods = 300e-12 + np.arange(120) * 0.01e-12
+    times = np.concatenate([[0.0], np.cumsum(periods)])
+    windows = measure.window_periods(times, 50, skip=1)
+    assert len(windows) == 2
+    assert windows[0] == pytest.approx(300e-12 + 25.5 * 0.01e-12)
+    assert windows[1] - windows[0] == pytest.approx(50 * 0.01e-12)
+
+
+def test_window_periods_need_a_whole_window():
+    with pytest.raises(MeasureError):
+        measure.window_periods(np.arange(50) * 1e-9, 50, skip=1)
+
+
+@pytest.mark.parametrize("periods, drift", [([100, 100.02, 99.97], 0.03), ([100, 99.97, 100.02], 0.03),
+                                           ([200, 200, 200.1], 0.05)])
+def test_drift_against_the_first_window(periods, drift):
+    assert measure.worst_drift_pct(periods) == pytest.approx(drift)
+
+
+def test_drift_needs_two_windows():
+    with pytest.raises(MeasureError):
+        measure.worst_drift_pct([100.0])
+
+
+@pytest.mark.parametrize("values", [[300.0, 300.3, 300.6], [300.6, 300.3, 300.0]])
+def test_pair_difference_skips_equal_groups(values):
+    # the first and last values share a group, so only neighbours count
+    assert measure.worst_pair_difference_pct(values, ["a", "b", "a"]) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_pair_difference_needs_two_groups():
+    with pytest.raises(MeasureError):
+        measure.worst_pair_difference_pct([1.0, 2.0], ["a", "a"])
+
+
+# sizing tables
+
+TABLE = """# generated
+# conditions
+l_um,id_per_w_ua_um,vgs_v,gm_over_id,ft_ghz,vdsat_v,gm_over_gds
+0.5,5,0.4,11,3,0.18,20
+0.5,10,0.46,8.5,4,0.24,19
+1,5,0.42,8.6,1,0.23,24
+"""
+
+
+def test_table_vdsat_interpolates_at_one_length(tmp_path):
+    path = write(tmp_path, "t.csv", TABLE)
+    assert measure.table_vdsat(path, 0.5, 5) == pytest.approx(0.18)
+    assert measure.table_vdsat(path, 0.5, 50 ** 0.5) == pytest.approx(0.21)
+
+
+@pytest.mark.parametrize("length, density", [(0.5, 20), (0.25, 5), (1, 5)])
+def test_table_vdsat_outside_fails(tmp_path, length, density):
+    with pytest.raises(MeasureError):
+        measure.table_vdsat(write(tmp_path, "t.csv", TABLE), length, density)
+
+
+def test_table_vdsat_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.table_vdsat(write(tmp_path, "t.csv", TABLE.replace("0.24", "x")), 0.5, 7)
+    with pytest.raises(MeasureError):
+        measure.table_vdsat(tmp_path / "none.csv", 0.5, 7)

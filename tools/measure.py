@@ -92,6 +92,73 @@ def mean_period(times, skip=0):
     return (times[-1] - times[0]) / (times.size - 1)
 
 
+def split_bursts(times, gap):
+    """Crossing times split into bursts wherever successive crossings are more than gap apart."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise MeasureError("no crossings")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("crossing times are not increasing")
+    breaks = np.nonzero(np.diff(times) > gap)[0] + 1
+    return np.split(times, breaks)
+
+
+def window_periods(times, size, skip=1):
+    """Mean period of each whole window of size periods, from crossing skip on."""
+    times = np.asarray(times, dtype=float)[skip:]
+    count = (times.size - 1) // size
+    if count < 1:
+        raise MeasureError(f"fewer than {size} periods after {skip} crossings")
+    return np.array([(times[(k + 1) * size] - times[k * size]) / size for k in range(count)])
+
+
+def worst_drift_pct(periods):
+    """Largest departure of a window's period from the first window's, in percent."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.size < 2:
+        raise MeasureError("fewer than two windows")
+    return float(np.max(np.abs(periods[1:] - periods[0])) / periods[0] * 100)
+
+
+def worst_pair_difference_pct(values, groups):
+    """Largest relative difference between two values whose groups differ, in percent."""
+    values = np.asarray(values, dtype=float)
+    if len(values) != len(groups):
+        raise MeasureError("values and groups differ in length")
+    worst = None
+    for i in range(len(values)):
+        for j in range(i + 1, len(values)):
+            if groups[i] != groups[j]:
+                difference = abs(values[i] - values[j]) / min(values[i], values[j]) * 100
+                worst = difference if worst is None else max(worst, difference)
+    if worst is None:
+        raise MeasureError("no two values from different groups")
+    return float(worst)
+
+
+# sizing tables
+
+def table_vdsat(path, length_um, density_ua_um):
+    """2 ID/gm of a gm/ID table at one length, interpolated on a log scale of current density."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = lines[0].split(",")
+    try:
+        columns = [names.index(name) for name in ("l_um", "id_per_w_ua_um", "vdsat_v")]
+        rows = [[float(line.split(",")[index]) for index in columns] for line in lines[1:]]
+    except (ValueError, IndexError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    chosen = sorted((density, vdsat) for length, density, vdsat in rows if abs(length - length_um) < 1e-9)
+    if len(chosen) < 2 or not chosen[0][0] <= density_ua_um <= chosen[-1][0]:
+        raise MeasureError(f"{path}: {density_ua_um} uA/um at L = {length_um} um is outside the table")
+    densities, vdsats = zip(*chosen)
+    return float(np.interp(np.log(density_ua_um), np.log(densities), vdsats))
+
+
 # converter outputs
 
 def read_codes(data, vdd, settle=2e-9, width=18):
