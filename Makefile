@@ -37,3 +37,13 @@ tables:
 
 clean:
 	rm -rf build
+
+# drawn core: GDS under build/layout, pictures under doc/layout
+LAYOUT_VENV := build/venv
+.PHONY: layout
+layout: $(LAYOUT_VENV)/bin/python
+	$(LAYOUT_VENV)/bin/python layout/draw.py
+
+$(LAYOUT_VENV)/bin/python:
+	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_VENV)/bin/pip install -q --disable-pip-version-check gdstk matplotlib

@@ -1,0 +1,583 @@
+# bodring core layout
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import gdstk
+
+# Device sizes copied from spice/mcml_stage.sp, mcml_closer.sp and replica_bias.sp: kind, w and l in um, ng
+STAGE = {
+    "Mtail": ("nmos", 24, 1, 12),
+    "Minp": ("nmos", 10, 0.13, 5),
+    "Minn": ("nmos", 10, 0.13, 5),
+    "Mlp": ("pmos", 7.2, 0.13, 6),
+    "Mln": ("pmos", 7.2, 0.13, 6),
+    "Rlp": ("rppd", 1, 3.85),
+    "Rln": ("rppd", 1, 3.85),
+}
+CLOSER = {
+    "Mtail": ("nmos", 24, 1, 12),
+    "Mrun": ("nmos", 12, 0.13, 6),
+    "Mrunb": ("nmos", 12, 0.13, 6),
+    "Mfbp": ("nmos", 10, 0.13, 5),
+    "Mfbn": ("nmos", 10, 0.13, 5),
+    "Mlp": ("pmos", 7.2, 0.13, 6),
+    "Mln": ("pmos", 7.2, 0.13, 6),
+    "Rlp": ("rppd", 1, 3.85),
+    "Rln": ("rppd", 1, 3.85),
+}
+
+# GDS layers
+ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+LABEL = 25
+GRID = 0.005
+ISLAND_GAP = 0.5
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def label(cell, level, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL[level][0], texttype=LABEL))
+
+
+def via(cell, low, high, x, y, pad=0.39):
+    """A stack of vias from metal low to metal high, with square landing pads."""
+    for level in range(low, high + 1):
+        rect(cell, METAL[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    for level in range(low, high):
+        rect(cell, VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def wire(cell, points, width=0.2, low=2):
+    """A Manhattan path, horizontal runs on metal low and vertical runs on the metal above."""
+    end = 0.145
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        level = low if y0 == y1 else low + 1
+        if y0 == y1:
+            rect(cell, METAL[level], min(x0, x1) - end, y0 - width / 2, max(x0, x1) + end, y0 + width / 2)
+        else:
+            rect(cell, METAL[level], x0 - width / 2, min(y0, y1) - end, x0 + width / 2, max(y0, y1) + end)
+    for (xa, ya), (x, y), (xb, yb) in zip(points, points[1:], points[2:]):
+        if (ya == y) != (y == yb):
+            rect(cell, VIA[low], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    return sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:]))
+
+
+# kit devices
+
+def kit_devices(requests, path):
+    """Draw each requested device with the kit's PCell and write them as plain cells."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+    os.environ.setdefault("KLAYOUT_PATH", str(kit))
+    sys.path[:0] = [str(kit / "python"), str(kit / "python/pycell4klayout-api/source/python")]
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
+
+    source, target = db.Layout(), db.Layout()
+    target.dbu = source.dbu = 0.001
+    for name, (kind, params) in sorted(requests.items()):
+        print(f"  PCell {kind} {params}")
+        target.create_cell(name).copy_tree(source.create_cell(kind, "SG13_dev", params))
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    target.write(str(path), options)
+    library = gdstk.read_gds(str(path))
+    cells = {cell.name: cell for cell in library.cells}
+    # The PMOS PCell marks its bulk pin on Substrate (40/0), which Magic reads as a substrate cut.
+    for cell in cells.values():
+        cell.filter([(40, 0)])
+    return cells
+
+
+class Devices:
+    """Kit device cells, made on first use."""
+
+    def __init__(self):
+        self.wanted, self.cells = {}, {}
+
+    @staticmethod
+    def name(kind, width, length):
+        return f"{kind}_w{width:g}_l{length:g}".replace(".", "p")
+
+    def want(self, kind, width, length):
+        params = {"w": f"{width:g}u", "l": f"{length:g}u"} | ({"ng": "1"} if kind in ("nmos", "pmos") else {})
+        self.wanted[self.name(kind, width, length)] = (kind, params)
+
+    def __call__(self, kind, width, length):
+        return self.cells[self.name(kind, width, length)]
+
+
+DEVICES = Devices()
+
+
+# rows of fingers
+
+def interleaved(fingers):
+    """Finger owners and diffusion roles of two devices with fingers each: ABBA units when even, A BB AA .. B when odd."""
+    if fingers % 2 == 0:
+        owners = [unit for unit in ("abba" * fingers)[:fingers] for _ in (0, 1)]
+    else:
+        owners = ["a"] + [unit for k in range(fingers - 1) for unit in ("bb" if k % 2 == 0 else "aa")] + ["b"]
+    side = "s" if fingers % 2 == 0 else "d"
+    nodes = ["s" if side == "s" else "d" + owners[0]]
+    for owner in owners:
+        side = "d" if side == "s" else "s"
+        nodes.append("s" if side == "s" else "d" + owner)
+    return owners, nodes
+
+
+def halves(fingers):
+    """Two devices side by side, mirrored about a shared source in the middle."""
+    side = ["s" if (fingers - k) % 2 == 0 else "d" for k in range(fingers + 1)]
+    return ["a"] * fingers + ["b"] * fingers, [one if one == "s" else "da" for one in side] + \
+        [one if one == "s" else "db" for one in reversed(side)][1:]
+
+
+def single(fingers):
+    return ["a"] * fingers, ["s" if k % 2 == 0 else "da" for k in range(fingers + 1)]
+
+
+class Row:
+    """ng=1 kit transistors at the contacted pitch, so that neighbours share a diffusion and its contacts.
+
+    gates maps each owner to its gate net, nets maps each diffusion role to its net. The row's source net
+    ties the dummies: one shared finger at an end that is a source, else a separate one-finger island.
+    """
+
+    def __init__(self, cell, kind, width, length, centre, y, owners, nodes, gates, nets, gate_sides):
+        self.cell, self.kind, self.width, self.length, self.y = cell, kind, width, length, y
+        self.pitch = snap(length + 0.38)
+        self.gate_sides = gate_sides
+        tie = nets["s"]
+        owners, nodes = list(owners), [nets[role] for role in nodes]
+        gates = dict(gates) | {"x": tie}
+        self.islands = []
+        shared = [nodes[0] == tie, nodes[-1] == tie]
+        if shared[0]:
+            owners, nodes = ["x"] + owners, [tie] + nodes
+        if shared[1]:
+            owners, nodes = owners + ["x"], nodes + [tie]
+        self.owners, self.nodes, self.gates = owners, nodes, gates
+        self.span = len(owners) * self.pitch + 0.30
+        island = self.pitch + 0.30 + ISLAND_GAP
+        x = centre - (self.span + island * (2 - sum(shared))) / 2
+        self.x = snap(x + island * (not shared[0]))
+        self.left = self.x - island * (not shared[0])
+        self.right = self.x + self.span + island * (not shared[1])
+        for k in range(len(owners)):
+            cell.add(gdstk.Reference(DEVICES(kind, width, length), (self.x + k * self.pitch, y)))
+        for end, is_shared in enumerate(shared):
+            if not is_shared:
+                at = self.x - island if end == 0 else self.x + self.span + ISLAND_GAP
+                cell.add(gdstk.Reference(DEVICES(kind, width, length), (snap(at), y)))
+                self.islands.append((snap(at), end))
+        self._dummies(shared)
+
+    def strip(self, k):
+        return self.x + k * self.pitch + 0.15
+
+    def gate(self, k):
+        return self.x + k * self.pitch + 0.34 + self.length / 2
+
+    def strips(self, net):
+        found = [self.strip(k) for k, one in enumerate(self.nodes) if one == net]
+        found += [at + 0.15 + offset for at, _ in self.islands for offset in (0, self.pitch)] if net == self.nodes_tie else []
+        return found
+
+    @property
+    def nodes_tie(self):
+        return self.gates["x"]
+
+    def pad(self, x, side):
+        """Poly pad and contacts beyond the gate end; returns the contacts' extent and centre line."""
+        edge = self.y + self.width if side > 0 else self.y
+        width = max(self.length, 0.30)
+        count = max(1, int((width - 0.14 + 0.18) / 0.34 + 1e-6))
+        span = count * 0.16 + (count - 1) * 0.18
+        centre = edge + side * 0.29
+        rect(self.cell, GATPOLY, x - width / 2, edge + side * 0.14, x + width / 2, edge + side * 0.44)
+        for n in range(count):
+            left = x - span / 2 + n * 0.34
+            rect(self.cell, CONT, left, centre - 0.08, left + 0.16, centre + 0.08)
+        return x - span / 2, x + span / 2, centre
+
+    def _dummies(self, shared):
+        """Dummy gates are contacted on the side away from their neighbour's gate bar and tied to the source net."""
+        for end, is_shared in enumerate(shared):
+            if is_shared:
+                k = 0 if end == 0 else len(self.owners) - 1
+                neighbour = self.owners[1] if end == 0 else self.owners[-2]
+                x_gate, strips = self.gate(k), (self.strip(k), self.strip(k + 1))
+            else:
+                at = [at for at, which in self.islands if which == end][0]
+                neighbour = self.owners[0] if end == 0 else self.owners[-1]
+                x_gate, strips = at + 0.34 + self.length / 2, (at + 0.15, at + 0.15 + self.pitch)
+            side = -self.gate_sides[neighbour]
+            left, right, centre = self.pad(x_gate, side)
+            edge = self.y + self.width if side > 0 else self.y
+            rect(self.cell, METAL[1], min(strips) - 0.08, centre - 0.08, max(strips) + 0.08, centre + 0.08)
+            for x in strips:
+                rect(self.cell, METAL[1], x - 0.08, edge, x + 0.08, centre)
+
+    def track(self, net, dy, x0=None, x1=None, tight=False):
+        """A Metal2 track at y + dy with a via onto every strip of net, across the row or, tight, over those strips only."""
+        xs = self.strips(net)
+        y = self.y + dy
+        for x in xs:
+            rect(self.cell, METAL[1], x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+            rect(self.cell, VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        ends = xs + [self.left + 0.15, self.right - 0.15] * (not tight) + [end for end in (x0, x1) if end is not None]
+        rect(self.cell, METAL[2], min(ends) - 0.145, y - 0.1, max(ends) + 0.145, y + 0.1)
+        return y
+
+    def extend(self, net, y_to):
+        """Run every strip of net in Metal1 to a rail at y_to."""
+        for x in self.strips(net):
+            rect(self.cell, METAL[1], x - 0.08, self.y + self.width / 2, x + 0.08, y_to)
+
+    def bar(self, owner, x0=None, x1=None):
+        """Contact the gates of owner on its side and join them with a Metal1 bar; returns the bar's centre line."""
+        side = self.gate_sides[owner[0]]
+        extents = [self.pad(self.gate(k), side) for k, one in enumerate(self.owners) if one in owner]
+        left = min(extent[0] for extent in extents) - 0.05
+        right = max(extent[1] for extent in extents) + 0.05
+        centre = extents[0][2]
+        rect(self.cell, METAL[1], min(left, x0 if x0 is not None else left), centre - 0.08,
+             max(right, x1 if x1 is not None else right), centre + 0.08)
+        return centre
+
+
+def via1_on_bar(cell, x, y):
+    """Via1 onto a gate bar, its Metal1 pad widened along the bar."""
+    rect(cell, METAL[1], x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+    rect(cell, VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, METAL[2], x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+
+def jumper(cell, x, y0, y1, stops=()):
+    """A Metal3 riser between Metal2 tracks at y0 and y1, with vias there and at each stop."""
+    rect(cell, METAL[3], x - 0.1, min(y0, y1) - 0.145, x + 0.1, max(y0, y1) + 0.145)
+    for y in (y0, y1, *stops):
+        rect(cell, VIA[2], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# taps and rails
+
+def ptap_rail(cell, x0, x1, y0, y1):
+    rect(cell, METAL[1], x0, y0, x1, y1)
+    rect(cell, ACTIV, x0 + 0.3, y0 + 0.2, x1 - 0.3, y1 - 0.2)
+    rect(cell, PSD, x0 + 0.27, y0 + 0.17, x1 - 0.27, y1 - 0.17)
+    contacts(cell, x0 + 0.3, x1 - 0.3, (y0 + y1) / 2)
+
+
+def contacts(cell, x0, x1, y):
+    count = int((x1 - x0 - 0.14 + 0.18) / 0.36)
+    start = (x0 + x1) / 2 - (count * 0.36 - 0.18) / 2
+    for n in range(count):
+        rect(cell, CONT, start + n * 0.36, y - 0.08, start + n * 0.36 + 0.16, y + 0.08)
+
+
+# MCML stage and closer
+
+def want_devices(sizes):
+    for kind, width, length, *fingers in sizes.values():
+        DEVICES.want(kind, snap(width / fingers[0]) if fingers else width, length)
+
+
+def mcml_cell(name, sizes, closer):
+    """A tail row, one or two pair rows and a load row between a vss rail with substrate taps and a vdd rail."""
+    cell = gdstk.Cell(name)
+    _, tail_w, tail_l, tail_ng = sizes["Mtail"]
+    _, pair_w, pair_l, pair_ng = sizes["Mfbp" if closer else "Minp"]
+    _, load_w, load_l, load_ng = sizes["Mlp"]
+    _, res_w, res_l = sizes["Rlp"]
+    tail_f, pair_f, load_f = snap(tail_w / tail_ng), snap(pair_w / pair_ng), snap(load_w / load_ng)
+
+    # tail row sets the width
+    width = snap((tail_ng + 2) * (tail_l + 0.38) + 0.30 + 1.0)
+    middle = snap(width / 2)
+    y_tail = 1.15
+    owners, nodes = single(tail_ng)
+    tail = Row(cell, "nmos", tail_f, tail_l, middle, y_tail, owners, nodes, {"a": "vbn"}, {"s": "vss", "da": "tail"}, {"a": 1})
+    ptap_rail(cell, 0, width, 0, 0.8)
+    tail.extend("vss", 0.4)
+    y_tail_track = tail.track("tail", tail_f / 2)
+    y_vbn = tail.bar("a", 0, width)
+
+    # input pair; the closer's feedback pair sits here too, with its run switch pair above it
+    # The pair keeps 0.5 um more than the rules ask from the vbn bar, which would otherwise load inn.
+    y_pair = snap(y_tail + tail_f + 1.6)
+    owners, nodes = interleaved(pair_ng)
+    source = "upper" if closer else "tail"
+    if closer:
+        gates, nets = {"a": "fbp", "b": "fbn"}, {"s": source, "da": "outp", "db": "outn"}
+    else:
+        gates, nets = {"a": "inp", "b": "inn"}, {"s": source, "da": "outn", "db": "outp"}
+    pair = Row(cell, "nmos", pair_f, pair_l, middle, y_pair, owners, nodes, gates, nets, {"a": 1, "b": -1})
+    y_outn = pair.track("outn", 0.25, x1=width, tight=True)
+    y_source = pair.track(source, pair_f / 2)
+    y_outp = pair.track("outp", pair_f - 0.25, x1=width, tight=True)
+    y_a, y_b = pair.bar("a"), pair.bar("b")
+    for owner, y in (("a", y_a), ("b", y_b)):
+        x = min(pair.gate(k) for k, one in enumerate(pair.owners) if one == owner)
+        via1_on_bar(cell, x, y)
+        rect(cell, METAL[2], 0, y - 0.1, x, y + 0.1)
+        label(cell, 2, gates[owner], 0.1, y)
+    label(cell, 2, "outp", width - 0.1, y_outp)
+    label(cell, 2, "outn", width - 0.1, y_outn)
+
+    y_next = snap(y_pair + pair_f + 1.1)
+    x_run, x_runb = snap(middle - 3.0), snap(middle + 3.0)
+    if closer:
+        _, run_w, run_l, run_ng = sizes["Mrun"]
+        run_f = snap(run_w / run_ng)
+        owners, nodes = interleaved(run_ng)
+        run = Row(cell, "nmos", run_f, run_l, middle, y_next, owners, nodes, {"a": "run", "b": "runb"},
+                  {"s": "tail", "da": "upper", "db": "outn"}, {"a": -1, "b": 1})
+        y_run_outn = run.track("outn", 0.25, tight=True)
+        y_run_tail = run.track("tail", run_f / 2)
+        y_upper = run.track("upper", run_f - 0.25)
+        y_run, y_runb = run.bar("a", x0=x_run - 0.145), run.bar("b", x1=x_runb + 0.145)
+        y_next = snap(y_next + run_f + 1.1)
+    # the load row keeps clear of the input bar, which it would otherwise load
+    y_load = snap(y_next + 0.5)
+
+    # loads, mirrored halves between the two rppd, so that each output's track stays over its own half
+    owners, nodes = halves(load_ng)
+    load = Row(cell, "pmos", load_f, load_l, middle, y_load, owners, nodes, {"a": "vbp", "b": "vbp"},
+               {"s": "vdd", "da": "outn", "db": "outp"}, {"a": -1, "b": -1})
+    well_x0, well_x1 = snap(load.left - 0.31), snap(load.right + 0.31)
+    x_vbp = snap(well_x0 - 0.5)
+    y_vbp_bar = load.bar("ab", x0=x_vbp - 0.145)
+    y_load_outn = load.track("outn", load_f / 2, tight=True)
+    y_load_outp = load.track("outp", load_f / 2, tight=True)
+    y_rail = snap(y_load + load_f + 0.35)
+    load.extend("vdd", y_rail + 0.4)
+    rect(cell, METAL[1], 0, y_rail, width, y_rail + 0.9)
+    rect(cell, ACTIV, well_x0 + 0.24, y_rail + 0.3, well_x1 - 0.24, y_rail + 0.7)
+    contacts(cell, well_x0 + 0.24, well_x1 - 0.24, y_rail + 0.5)
+    rect(cell, NWELL, well_x0, y_load - 0.31, well_x1, y_rail + 0.94)
+    rect(cell, PSD, load.left - 0.18, y_load - 0.3, load.right + 0.18, y_load + load_f + 0.3)
+    label(cell, 1, "vdd", 0.2, y_rail + 0.45)
+    label(cell, 1, "vss", 0.2, 0.4)
+    label(cell, 1, "vbn", 0.2, y_vbn)
+
+    # bias line for the loads along the top
+    y_vbp = snap(y_rail + 0.9 + 0.4)
+    rect(cell, METAL[2], 0, y_vbp - 0.1, width, y_vbp + 0.1)
+    via1_on_bar(cell, x_vbp, y_vbp_bar)
+    jumper(cell, x_vbp, y_vbp_bar, y_vbp)
+    label(cell, 2, "vbp", 0.2, y_vbp)
+    height = snap(y_vbp + 0.3)
+
+    # load resistors beside the well, turned, inner ends on the outputs and outer ends on the vdd rail
+    device = DEVICES("rppd", res_w, res_l)
+    y_body = snap(y_load + 0.1)
+    for side, net, y_track in ((-1, "outn", y_load_outn), (1, "outp", y_load_outp)):
+        reference = gdstk.Reference(device, (0, 0), rotation=side * math.pi / 2)
+        (bx0, by0), (bx1, by1) = reference.bounding_box()
+        x_shift = well_x0 - 1.0 - bx1 if side < 0 else well_x1 + 1.0 - bx0
+        reference.origin = (snap(x_shift), snap(y_body - by0 - 0.2))
+        cell.add(reference)
+        (bx0, _), (bx1, _) = reference.bounding_box()
+        x_inner, x_outer = (bx1 - 0.33, bx0 + 0.33) if side < 0 else (bx0 + 0.33, bx1 - 0.33)
+        rect(cell, METAL[1], x_inner - 0.15, y_body + 0.02, x_inner + 0.15, y_body + res_w - 0.02)
+        rect(cell, VIA[1], x_inner - 0.095, y_track - 0.095, x_inner + 0.095, y_track + 0.095)
+        xs = [x_inner] + load.strips(net)
+        rect(cell, METAL[2], min(xs) - 0.145, y_track - 0.1, max(xs) + 0.145, y_track + 0.1)
+        rect(cell, METAL[1], x_outer - 0.15, y_body + 0.02, x_outer + 0.15, y_rail + 0.45)
+
+    # risers between the rows
+    if not closer:
+        jumper(cell, middle - 2.2, y_tail_track, y_source)
+        jumper(cell, middle + 2.2, y_tail_track, y_source)
+        jumper(cell, middle - 1.2, y_outn, y_load_outn)
+    else:
+        jumper(cell, middle - 2.2, y_tail_track, y_run_tail)
+        jumper(cell, middle + 2.2, y_upper, y_source)
+        jumper(cell, middle - 1.2, y_outn, y_load_outn, stops=(y_run_outn,))
+        # run and runb leave upwards to the top edge
+        for x, y_bar, net in ((x_run, y_run, "run"), (x_runb, y_runb, "runb")):
+            via1_on_bar(cell, x, y_bar)
+            rect(cell, METAL[3], x - 0.1, y_bar - 0.145, x + 0.1, height)
+            rect(cell, VIA[2], x - 0.095, y_bar - 0.095, x + 0.095, y_bar + 0.095)
+            label(cell, 3, net, x, height - 0.1)
+    jumper(cell, middle + 1.2, y_outp, y_load_outp)
+
+    ports = {"width": width, "height": height, "in_p": y_a, "in_n": y_b, "out_p": y_outp, "out_n": y_outn,
+             "vss": 0.4, "vbn": y_vbn, "vdd": snap(y_rail + 0.45), "vbp": y_vbp}
+    if closer:
+        ports |= {"run": x_run, "runb": x_runb}
+    return cell, ports
+
+
+# ring
+
+def ring_cell(stage, closer, stage_ports, closer_ports):
+    """Closer and stages 1 and 2 left to right on top, stages 3 to 5 right to left below, every phase routed alike.
+
+    Each phase leaves one cell's output edge and enters the next one's input edge. Along a row it jogs
+    once; between the rows it runs around the outer end of the ring. The gap between the columns is set so
+    that both kinds of route have the same length, and the inner wire of a route between the rows, which
+    is shorter, gets a stub for the length it lacks.
+    """
+    cell = gdstk.Cell("ring")
+    ports = stage_ports
+    if any(closer_ports[key] != stage_ports[key] for key in ("in_p", "in_n", "out_p", "out_n", "width", "vss", "vbn")):
+        raise SystemExit("the closer's pair, tail and rails must line up with a stage's")
+    width, height = ports["width"], ports["height"]
+    pitch_y = snap(height + 1.0)
+    inner, outer = 0.6, 3.2
+    step = ports["in_p"] - ports["out_p"]
+    vertical = 2 * outer + pitch_y - step
+    gap = snap(vertical - step)
+    margin = outer + 7.0
+    y_top, y_bottom = pitch_y, 0.0
+    columns = [snap(margin + k * (width + gap)) for k in range(3)]
+    right = snap(columns[2] + width + margin)
+    cell.add(gdstk.Reference(closer, (columns[0], y_top)))
+    for k in (1, 2):
+        cell.add(gdstk.Reference(stage, (columns[k], y_top)))
+    for k in range(3):
+        cell.add(gdstk.Reference(stage, (columns[k] + width, y_bottom), rotation=math.pi, x_reflection=True))
+    lengths = {}
+
+    # phases along the rows
+    for phase, k_from, k_to, y_row, direction in (("ph0", 0, 1, y_top, 1), ("ph1", 1, 2, y_top, 1),
+                                                  ("ph3", 2, 1, y_bottom, -1), ("ph4", 1, 0, y_bottom, -1)):
+        x_out = columns[k_from] + (width if direction > 0 else 0)
+        x_in = columns[k_to] + (0 if direction > 0 else width)
+        x_jog = x_out + direction * 0.5
+        for pol in ("p", "n"):
+            y0, y1 = y_row + ports["out_" + pol], y_row + ports["in_" + pol]
+            lengths[phase + pol] = wire(cell, [(x_out, y0), (x_jog, y0), (x_jog, y1), (x_in, y1)])
+            label(cell, 2, phase + pol, (x_jog + x_in) / 2, y1)
+
+    # phases between the rows
+    for phase, x_edge, direction, y_from, y_to in (("ph2", columns[2] + width, 1, y_top, y_bottom),
+                                                   ("ph5", columns[0], -1, y_bottom, y_top)):
+        routes = {pol: (y_from + ports["out_" + pol], y_to + ports["in_" + pol]) for pol in ("p", "n")}
+        outside = min(routes, key=lambda pol: abs(routes[pol][1] - routes[pol][0]))
+        for pol, (y0, y1) in routes.items():
+            x = x_edge + direction * (outer if pol == outside else inner)
+            lengths[phase + pol] = wire(cell, [(x_edge, y0), (x, y0), (x, y1), (x_edge, y1)])
+            label(cell, 2, phase + pol, x_edge + direction * 0.3, y1)
+        pol = "n" if outside == "p" else "p"
+        missing = lengths[phase + outside] - lengths[phase + pol]
+        y0, y1 = routes[pol]
+        x, end = x_edge + direction * inner, y1 + math.copysign(missing, y1 - y0)
+        rect(cell, METAL[3], x - 0.1, min(y1, end) - 0.1, x + 0.1, max(y1, end) + 0.1)
+        lengths[phase + pol] += missing
+
+    # supply and bias lines along each row, out to straps at both ends
+    x_straps = {"vss": 1.0, "vdd": 2.6, "vbn": 4.0, "vbp": 5.2}
+    widths = {"vss": 1.0, "vdd": 1.0, "vbn": 0.5, "vbp": 0.5}
+    levels = {"vss": 1, "vdd": 1, "vbn": 1, "vbp": 2}
+    thickness = {"vss": 0.8, "vdd": 0.9, "vbn": 0.16, "vbp": 0.2}
+    for net, x_strap in x_straps.items():
+        for x in (x_strap, right - x_strap):
+            rect(cell, METAL[4], x - widths[net] / 2, y_bottom, x + widths[net] / 2, y_top + closer_ports["height"])
+        for y_row, left_ports in ((y_bottom, ports), (y_top, closer_ports)):
+            for y_line, x0, x1 in ((y_row + left_ports[net], x_strap, columns[0]), (y_row + ports[net], columns[2] + width, right - x_strap)):
+                rect(cell, METAL[levels[net]], x0, y_line - thickness[net] / 2, x1, y_line + thickness[net] / 2)
+                for x in (x0, x1):
+                    if x in (x_strap, right - x_strap):
+                        via(cell, levels[net], 4, x, y_line)
+            for k in range(2):
+                x0, x1 = columns[k] + width, columns[k + 1]
+                y0 = y_row + (left_ports if k == 0 else ports)[net]
+                y1 = y_row + ports[net]
+                if y0 == y1:
+                    rect(cell, METAL[levels[net]], x0, y0 - thickness[net] / 2, x1, y0 + thickness[net] / 2)
+                else:
+                    # the taller closer's upper rails step down to the stage's in the gap
+                    x_step = snap(x0 + 2.5)
+                    rect(cell, METAL[levels[net]], x0, y0 - thickness[net] / 2, x_step + 0.45, y0 + thickness[net] / 2)
+                    rect(cell, METAL[levels[net]], x_step - 0.45, y1 - thickness[net] / 2, x1, y1 + thickness[net] / 2)
+                    if levels[net] == 1:
+                        rect(cell, METAL[1], x_step - 0.45, y1, x_step + 0.45, y0)
+                    else:
+                        jumper(cell, x_step, y0, y1)
+        label(cell, 4, net, x_strap, y_bottom + 1.0)
+
+    # run inputs at the top edge of the closer
+    for net in ("run", "runb"):
+        label(cell, 3, net, columns[0] + closer_ports[net], y_top + closer_ports["height"] - 0.1)
+    return cell, lengths
+
+
+# pictures
+
+COLOURS = {(1, 0): "#2ca02c", (5, 0): "#d62728", (8, 0): "#1f77b4", (10, 0): "#9467bd", (30, 0): "#ff7f0e",
+           (50, 0): "#8c564b", (67, 0): "#7f7f7f", (126, 0): "#bcbd22", (31, 0): "#17becf", (128, 0): "#e377c2",
+           (36, 0): "#444444"}
+
+
+def picture(cell, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    flat = cell.copy(cell.name + "_flat").flatten()
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    scale = 9 / max(x1 - x0, y1 - y0)
+    figure, axes = plt.subplots(figsize=((x1 - x0) * scale + 0.4, (y1 - y0) * scale + 0.4), dpi=110)
+    for polygon in flat.polygons:
+        colour = COLOURS.get((polygon.layer, polygon.datatype))
+        if colour:
+            axes.add_patch(plt.Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=0.35))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(cell.name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--pictures", default="doc/layout")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    print("making the kit's device cells")
+    for sizes in (STAGE, CLOSER):
+        want_devices(sizes)
+    DEVICES.cells = kit_devices(DEVICES.wanted, out / "devices.gds")
+
+    print("drawing the blocks")
+    stage, stage_ports = mcml_cell("mcml_stage", STAGE, closer=False)
+    closer, closer_ports = mcml_cell("mcml_closer", CLOSER, closer=True)
+    ring, lengths = ring_cell(stage, closer, stage_ports, closer_ports)
+    for name, length in sorted(lengths.items()):
+        print(f"  route {name}: {length:.2f} um")
+
+    for top in (stage, closer, ring):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(top, *top.dependencies(True))
+        library.write_gds(str(out / f"{top.name}.gds"))
+        print(f"  wrote {out / top.name}.gds")
+    if args.pictures:
+        Path(args.pictures).mkdir(parents=True, exist_ok=True)
+        for top in (stage, closer, ring):
+            picture(top, Path(args.pictures) / f"{top.name}.png")
+            print(f"  drew {args.pictures}/{top.name}.png")
+
+
+if __name__ == "__main__":
+    main()
