@@ -30,8 +30,29 @@ CLOSER = {
     "Rln": ("rppd", 1, 3.85),
 }
 
+REPLICA = {
+    "Mdiode": ("nmos", 2, 1, 1),
+    "Mref": ("nmos", 2, 1, 1),
+    "Mrtail": ("nmos", 2, 1, 1),
+    "Motail": ("nmos", 2, 1, 1),
+    "Moa": ("nmos", 4, 1, 1),
+    "Mob": ("nmos", 4, 1, 1),
+    "Mmd": ("pmos", 4, 1, 1),
+    "Mmo": ("pmos", 4, 1, 1),
+    "Mrpair": ("nmos", 1, 0.13, 1),
+    "Mrload": ("pmos", 0.6, 0.13, 1),
+    "Rvbn": ("rppd", 0.5, 4),
+    "Rref": ("rppd", 0.5, 15.4),
+    "Rload": ("rppd", 0.5, 23.1),
+    "Cvbn": ("cmim", 10, 10),
+    "Cc": ("cmim", 30, 30),
+}
+# The OTA's pair and mirror are drawn as two fingers each, in ABBA order, so that they share a centroid.
+SPLIT = {"Moa": 2, "Mob": 2, "Mmd": 2, "Mmo": 2}
+
 # GDS layers
 ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 LABEL = 25
@@ -113,6 +134,8 @@ class Devices:
 
     def want(self, kind, width, length):
         params = {"w": f"{width:g}u", "l": f"{length:g}u"} | ({"ng": "1"} if kind in ("nmos", "pmos") else {})
+        if kind == "cmim":
+            params = {"w": f"{width:g}u", "l": f"{length:g}u"}
         self.wanted[self.name(kind, width, length)] = (kind, params)
 
     def __call__(self, kind, width, length):
@@ -292,8 +315,8 @@ def contacts(cell, x0, x1, y):
 # MCML stage and closer
 
 def want_devices(sizes):
-    for kind, width, length, *fingers in sizes.values():
-        DEVICES.want(kind, snap(width / fingers[0]) if fingers else width, length)
+    for name, (kind, width, length, *fingers) in sizes.items():
+        DEVICES.want(kind, snap(width / SPLIT.get(name, fingers[0])) if fingers else width, length)
 
 
 def mcml_cell(name, sizes, closer):
@@ -421,6 +444,134 @@ def mcml_cell(name, sizes, closer):
     if closer:
         ports |= {"run": x_run, "runb": x_runb}
     return cell, ports
+
+
+# replica bias
+
+def replica_cell(sizes):
+    """Transistor rows stacked in one column, a Metal3 trunk for each net beside them, then the rppd and the cmim.
+
+    Every row's Metal2 tracks and gate bars run out to the trunks on their left, so that no wiring crosses a row.
+    """
+    cell = gdstk.Cell("replica_bias")
+    nets = ["vss", "vdd", "ibias", "vbn", "vref", "rtail", "otail", "rep", "mirror", "vbp", "vbp_sense"]
+    x_trunk = {net: snap(45.0 + k * 0.7) for k, net in enumerate(nets)}
+    x_rows = snap(x_trunk[nets[-1]] + 7.0)
+    stops = {net: [] for net in nets}
+
+    def finger(name):
+        kind, width, length, fingers = sizes[name]
+        return kind, snap(width / SPLIT.get(name, fingers)), length
+
+    reach = {net: [] for net in nets}
+
+    def out(net, y, x_from):
+        """Metal2 from x_from left to the trunk of net."""
+        rect(cell, METAL[2], x_trunk[net] - 0.145, y - 0.1, x_from, y + 0.1)
+        stops[net].append(y)
+
+    def link(net, y, x_from):
+        """Metal4 from x_from to the trunk of net."""
+        rect(cell, METAL[4], min(x_from, x_trunk[net]) - 0.2, y - 0.3, max(x_from, x_trunk[net]) + 0.2, y + 0.3)
+        via(cell, 3, 4, x_trunk[net], y)
+        reach[net].append(y)
+
+    def bar_out(row, owner, net):
+        x = min(row.gate(k) for k, one in enumerate(row.owners) if one in owner)
+        # a one-finger bar is stretched to the Metal1 minimum area
+        y = row.bar(owner, x0=x - 0.3, x1=x + 0.3)
+        via1_on_bar(cell, x, y)
+        out(net, y, x)
+
+    rows = [
+        # devices, owners, roles, gates, nets, gate sides, tracks (role: height in the finger)
+        (("Mref", "Mdiode"), "ab", ["da", "s", "db"], {"a": "vbn", "b": "ibias"}, {"s": "vss", "da": "vref", "db": "ibias"},
+         {"a": 1, "b": -1}, {"da": 0.4, "s": 1.0, "db": 1.6}),
+        (("Mrtail", "Motail"), "ab", ["da", "s", "db"], {"a": "vbn", "b": "vbn"}, {"s": "vss", "da": "rtail", "db": "otail"},
+         {"a": 1, "b": 1}, {"da": 0.4, "s": 1.0, "db": 1.6}),
+        (("Moa", "Mob"), "abba", ["da", "s", "db", "s", "da"], {"a": "rep", "b": "vref"}, {"s": "otail", "da": "mirror", "db": "vbp"},
+         {"a": 1, "b": -1}, {"da": 0.4, "s": 1.0, "db": 1.6}),
+        (("Mrpair",), "a", ["da", "s"], {"a": "vdd"}, {"s": "rtail", "da": "rep"}, {"a": 1}, {"da": 0.3, "s": 0.75}),
+        (("Mmd", "Mmo"), "abba", ["da", "s", "db", "s", "da"], {"a": "mirror", "b": "mirror"}, {"s": "vdd", "da": "mirror", "db": "vbp"},
+         {"a": 1, "b": 1}, {"da": 0.4, "s": 1.0, "db": 1.6}),
+        (("Mrload",), "a", ["da", "s"], {"a": "vbp_sense"}, {"s": "vdd", "da": "rep"}, {"a": -1}, {"da": 0.3}),
+    ]
+    y = 1.5
+    well = []
+    for devices, owners, roles, gates, row_nets, sides, tracks in rows:
+        kind, width, length = finger(devices[0])
+        if kind == "pmos" and not well:
+            y = snap(y + 0.5)
+        row = Row(cell, kind, width, length, x_rows + 6.0, y, list(owners), roles, gates, row_nets, sides)
+        for role, height in tracks.items():
+            track_y = row.track(row_nets[role], height)
+            out(row_nets[role], track_y, row.left + 0.2)
+        groups = {}
+        for owner in dict.fromkeys(owners):
+            groups[gates[owner], sides[owner]] = groups.get((gates[owner], sides[owner]), "") + owner
+        for (net, _), group in groups.items():
+            bar_out(row, group, net)
+        if kind == "pmos":
+            well.append(row)
+        top = y + width
+        y = snap(top + 1.5)
+    # the last PMOS row runs its source strips up to the vdd rail
+    last = well[-1]
+    y_rail = snap(last.y + last.width + 0.35)
+    last.extend("vdd", y_rail + 0.4)
+    x_left, x_right = x_trunk["vss"] - 0.6, x_rows + 13.0
+    rect(cell, METAL[1], x_left, y_rail, x_right, y_rail + 0.9)
+    well_x0, well_x1 = min(r.left for r in well) - 0.31, max(r.right for r in well) + 0.31
+    rect(cell, ACTIV, well_x0 + 0.24, y_rail + 0.3, well_x1 - 0.24, y_rail + 0.7)
+    contacts(cell, well_x0 + 0.24, well_x1 - 0.24, y_rail + 0.5)
+    rect(cell, NWELL, well_x0, well[0].y - 0.31, well_x1, y_rail + 0.94)
+    for row in well:
+        rect(cell, PSD, row.left - 0.18, row.y - 0.3, row.right + 0.18, row.y + row.width + 0.3)
+    ptap_rail(cell, x_left, x_right, 0, 0.8)
+    via(cell, 1, 3, x_trunk["vss"], 0.4)
+    reach["vss"].append(0.4)
+    via(cell, 1, 3, x_trunk["vdd"], y_rail + 0.45)
+    reach["vdd"].append(snap(y_rail + 0.45))
+
+    # resistors, upright, left of the trunks; each end goes right to its trunk in Metal2
+    x_res = 40.0
+    for k, (name, low, high, bottom) in enumerate((("Rload", "rep", "vdd", 1.2), ("Rref", "vref", "vdd", 2.7), ("Rvbn", "ibias", "vbn", 4.2))):
+        _, width, length = sizes[name]
+        x = snap(x_res + k * 1.6)
+        cell.add(gdstk.Reference(DEVICES("rppd", width, length), (x, bottom)))
+        for net, y_end in ((low, bottom - 0.28), (high, bottom + length + 0.28)):
+            via(cell, 1, 4, x + width / 2, y_end)
+            link(net, snap(y_end), x + width / 2)
+
+    # capacitors: the bottom plate (Metal5) and the top plate (TopMetal1, through a landing) reach their trunks in Metal4
+    x_cap = 0.6
+    for name, top_net, bottom_net, y_cap in (("Cc", "vdd", "vbp", 0.6), ("Cvbn", "vbn", "vss", 33.0)):
+        _, width, length = sizes[name]
+        device = DEVICES("cmim", width, length)
+        cell.add(gdstk.Reference(device, (x_cap, y_cap)))
+        top = [p for p in device.polygons if (p.layer, p.datatype) == TOPMETAL1][0].bounding_box()
+        y_bottom_link = snap(y_cap + length / 2)
+        via(cell, 4, 5, x_cap + width - 1.0, y_bottom_link)
+        link(bottom_net, y_bottom_link, x_cap + width - 1.0)
+        # top plate out past the bottom plate's edge to a Metal5 landing
+        y_top_link = snap(y_cap + top[1][1] - 1.2)
+        x_land = snap(x_cap + width + 0.6 + 1.5)
+        rect(cell, TOPMETAL1, x_cap + top[1][0] - 1.64, y_top_link - 0.82, x_land + 0.82, y_top_link + 0.82)
+        rect(cell, METAL[5], x_land - 0.31, y_top_link - 0.31, x_land + 0.31, y_top_link + 0.31)
+        rect(cell, TOPVIA1, x_land - 0.21, y_top_link - 0.21, x_land + 0.21, y_top_link + 0.21)
+        via(cell, 4, 5, x_land, y_top_link)
+        link(top_net, y_top_link, x_land)
+
+    # trunks
+    for net in nets:
+        low, high = min(stops[net] + reach[net]), max(stops[net] + reach[net])
+        high = max(high, low + 1.0)
+        rect(cell, METAL[3], x_trunk[net] - 0.1, low - 0.145, x_trunk[net] + 0.1, high + 0.145)
+        for y_stop in stops[net]:
+            rect(cell, VIA[2], x_trunk[net] - 0.095, y_stop - 0.095, x_trunk[net] + 0.095, y_stop + 0.095)
+    for net in ("ibias", "vbn", "vbp", "vbp_sense", "vdd", "vss", "rep", "vref"):
+        label(cell, 3, net, x_trunk[net], min(stops[net] + reach[net]))
+    return cell
 
 
 # ring
@@ -556,7 +707,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     print("making the kit's device cells")
-    for sizes in (STAGE, CLOSER):
+    for sizes in (STAGE, CLOSER, REPLICA):
         want_devices(sizes)
     DEVICES.cells = kit_devices(DEVICES.wanted, out / "devices.gds")
 
@@ -564,17 +715,18 @@ def main():
     stage, stage_ports = mcml_cell("mcml_stage", STAGE, closer=False)
     closer, closer_ports = mcml_cell("mcml_closer", CLOSER, closer=True)
     ring, lengths = ring_cell(stage, closer, stage_ports, closer_ports)
+    replica = replica_cell(REPLICA)
     for name, length in sorted(lengths.items()):
         print(f"  route {name}: {length:.2f} um")
 
-    for top in (stage, closer, ring):
+    for top in (stage, closer, ring, replica):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         library.write_gds(str(out / f"{top.name}.gds"))
         print(f"  wrote {out / top.name}.gds")
     if args.pictures:
         Path(args.pictures).mkdir(parents=True, exist_ok=True)
-        for top in (stage, closer, ring):
+        for top in (stage, closer, ring, replica):
             picture(top, Path(args.pictures) / f"{top.name}.png")
             print(f"  drew {args.pictures}/{top.name}.png")
 
