@@ -10,24 +10,25 @@ import gdstk
 
 # Device sizes copied from spice/mcml_stage.sp, mcml_closer.sp and replica_bias.sp: kind, w and l in um, ng
 STAGE = {
-    "Mtail": ("nmos", 24, 1, 12),
+    "Mtail": ("nmos", 72, 0.5, 12),
     "Minp": ("nmos", 10, 0.13, 5),
     "Minn": ("nmos", 10, 0.13, 5),
-    "Mlp": ("pmos", 7.2, 0.13, 6),
-    "Mln": ("pmos", 7.2, 0.13, 6),
-    "Rlp": ("rppd", 1, 3.85),
-    "Rln": ("rppd", 1, 3.85),
+    "Mlp": ("pmos", 8, 0.13, 6),
+    "Mln": ("pmos", 8, 0.13, 6),
+    "Rlp": ("rppd", 1, 3.47),
+    "Rln": ("rppd", 1, 3.47),
 }
 CLOSER = {
-    "Mtail": ("nmos", 24, 1, 12),
-    "Mrun": ("nmos", 12, 0.13, 6),
-    "Mrunb": ("nmos", 12, 0.13, 6),
+    "Mtail": ("nmos", 72, 0.5, 12),
+    "Mrun": ("nmos", 30, 0.13, 15),
+    "Mrunb": ("nmos", 30, 0.13, 15),
+    "Mbal": ("nmos", 30, 0.13, 15),
     "Mfbp": ("nmos", 10, 0.13, 5),
     "Mfbn": ("nmos", 10, 0.13, 5),
-    "Mlp": ("pmos", 7.2, 0.13, 6),
-    "Mln": ("pmos", 7.2, 0.13, 6),
-    "Rlp": ("rppd", 1, 3.85),
-    "Rln": ("rppd", 1, 3.85),
+    "Mlp": ("pmos", 8, 0.13, 6),
+    "Mln": ("pmos", 8, 0.13, 6),
+    "Rlp": ("rppd", 1, 3.47),
+    "Rln": ("rppd", 1, 3.47),
 }
 
 REPLICA = {
@@ -123,7 +124,7 @@ def kit_devices(requests, path):
 
 
 class Devices:
-    """Kit device cells, made on first use."""
+    """Kit device cells by kind and size: each is requested first, then all are made in one go."""
 
     def __init__(self):
         self.wanted, self.cells = {}, {}
@@ -134,8 +135,6 @@ class Devices:
 
     def want(self, kind, width, length):
         params = {"w": f"{width:g}u", "l": f"{length:g}u"} | ({"ng": "1"} if kind in ("nmos", "pmos") else {})
-        if kind == "cmim":
-            params = {"w": f"{width:g}u", "l": f"{length:g}u"}
         self.wanted[self.name(kind, width, length)] = (kind, params)
 
     def __call__(self, kind, width, length):
@@ -216,12 +215,8 @@ class Row:
 
     def strips(self, net):
         found = [self.strip(k) for k, one in enumerate(self.nodes) if one == net]
-        found += [at + 0.15 + offset for at, _ in self.islands for offset in (0, self.pitch)] if net == self.nodes_tie else []
+        found += [at + 0.15 + offset for at, _ in self.islands for offset in (0, self.pitch)] if net == self.gates["x"] else []
         return found
-
-    @property
-    def nodes_tie(self):
-        return self.gates["x"]
 
     def pad(self, x, side):
         """Poly pad and contacts beyond the gate end; returns the contacts' extent and centre line."""
@@ -248,7 +243,7 @@ class Row:
                 neighbour = self.owners[0] if end == 0 else self.owners[-1]
                 x_gate, strips = at + 0.34 + self.length / 2, (at + 0.15, at + 0.15 + self.pitch)
             side = -self.gate_sides[neighbour]
-            left, right, centre = self.pad(x_gate, side)
+            _, _, centre = self.pad(x_gate, side)
             edge = self.y + self.width if side > 0 else self.y
             rect(self.cell, METAL[1], min(strips) - 0.08, centre - 0.08, max(strips) + 0.08, centre + 0.08)
             for x in strips:
@@ -257,7 +252,7 @@ class Row:
     def track(self, net, dy, x0=None, x1=None, tight=False):
         """A Metal2 track at y + dy with a via onto every strip of net, across the row or, tight, over those strips only."""
         xs = self.strips(net)
-        y = self.y + dy
+        y = snap(self.y + dy)
         for x in xs:
             rect(self.cell, METAL[1], x - 0.105, y - 0.145, x + 0.105, y + 0.145)
             rect(self.cell, VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -319,17 +314,39 @@ def want_devices(sizes):
         DEVICES.want(kind, snap(width / SPLIT.get(name, fingers[0])) if fingers else width, length)
 
 
-def mcml_cell(name, sizes, closer):
+def row_width(fingers, length, shared):
+    """Width of a row of fingers plus its dummies, shared ones or islands."""
+    pitch = snap(length + 0.38)
+    return (fingers + shared) * pitch + 0.30 + (2 - shared) * (pitch + 0.30 + ISLAND_GAP)
+
+
+def mcml_width(sizes):
+    """The widest row, or the load row with a turned rppd and a margin on each side."""
+    _, _, tail_l, tail_ng = sizes["Mtail"]
+    _, _, load_l, load_ng = sizes["Mlp"]
+    _, res_w, res_l = sizes["Rlp"]
+    rows = [row_width(tail_ng, tail_l, 2), row_width(2 * load_ng, load_l, 2) + 0.62 + 2 * (res_l + 1.22 + 0.4 + 1.0)]
+    for name in ("Mrun", "Mbal", "Minp", "Mfbp"):
+        if name in sizes:
+            _, _, length, fingers = sizes[name]
+            rows.append(row_width(fingers * (1 if name == "Mbal" else 2), length, 0))
+    return snap(max(rows) + 1.0)
+
+
+def mcml_cell(name, sizes, closer, width):
     """A tail row, one or two pair rows and a load row between a vss rail with substrate taps and a vdd rail."""
     cell = gdstk.Cell(name)
+    pairs = (("Mfbp", "Mfbn"), ("Mrun", "Mrunb")) if closer else (("Minp", "Minn"),)
+    for first, second in pairs + (("Mlp", "Mln"), ("Rlp", "Rln")):
+        if sizes[first] != sizes[second]:
+            raise SystemExit(f"{name}: {first} and {second} must be the same size to be drawn as a matched pair")
     _, tail_w, tail_l, tail_ng = sizes["Mtail"]
     _, pair_w, pair_l, pair_ng = sizes["Mfbp" if closer else "Minp"]
     _, load_w, load_l, load_ng = sizes["Mlp"]
     _, res_w, res_l = sizes["Rlp"]
     tail_f, pair_f, load_f = snap(tail_w / tail_ng), snap(pair_w / pair_ng), snap(load_w / load_ng)
 
-    # tail row sets the width
-    width = snap((tail_ng + 2) * (tail_l + 0.38) + 0.30 + 1.0)
+    # tail row along the bottom
     middle = snap(width / 2)
     y_tail = 1.15
     owners, nodes = single(tail_ng)
@@ -374,6 +391,21 @@ def mcml_cell(name, sizes, closer):
         y_upper = run.track("upper", run_f - 0.25)
         y_run, y_runb = run.bar("a", x0=x_run - 0.145), run.bar("b", x1=x_runb + 0.145)
         y_next = snap(y_next + run_f + 1.1)
+
+        # the off copy of the run device that balances outp, its gate held to vss
+        _, bal_w, bal_l, bal_ng = sizes["Mbal"]
+        bal_f = snap(bal_w / bal_ng)
+        owners, nodes = single(bal_ng)
+        bal = Row(cell, "nmos", bal_f, bal_l, middle, y_next, owners, nodes, {"a": "vss"}, {"s": "tail", "da": "outp"}, {"a": -1})
+        y_bal_outp = bal.track("outp", 0.25, tight=True)
+        y_bal_tail = bal.track("tail", bal_f / 2)
+        x_bal = snap(middle - 3.6)
+        y_bal_bar = bal.bar("a", x0=x_bal - 0.145)
+        via1_on_bar(cell, x_bal, y_bal_bar)
+        rect(cell, METAL[3], x_bal - 0.1, 0.4 - 0.195, x_bal + 0.1, y_bal_bar + 0.145)
+        rect(cell, VIA[2], x_bal - 0.095, y_bal_bar - 0.095, x_bal + 0.095, y_bal_bar + 0.095)
+        via(cell, 1, 3, x_bal, 0.4)
+        y_next = snap(y_next + bal_f + 1.1)
     # the load row keeps clear of the input bar, which it would otherwise load
     y_load = snap(y_next + 0.5)
 
@@ -428,7 +460,7 @@ def mcml_cell(name, sizes, closer):
         jumper(cell, middle + 2.2, y_tail_track, y_source)
         jumper(cell, middle - 1.2, y_outn, y_load_outn)
     else:
-        jumper(cell, middle - 2.2, y_tail_track, y_run_tail)
+        jumper(cell, middle - 2.2, y_tail_track, y_bal_tail, stops=(y_run_tail,))
         jumper(cell, middle + 2.2, y_upper, y_source)
         jumper(cell, middle - 1.2, y_outn, y_load_outn, stops=(y_run_outn,))
         # run and runb leave upwards to the top edge
@@ -437,7 +469,7 @@ def mcml_cell(name, sizes, closer):
             rect(cell, METAL[3], x - 0.1, y_bar - 0.145, x + 0.1, height)
             rect(cell, VIA[2], x - 0.095, y_bar - 0.095, x + 0.095, y_bar + 0.095)
             label(cell, 3, net, x, height - 0.1)
-    jumper(cell, middle + 1.2, y_outp, y_load_outp)
+    jumper(cell, middle + 1.2, y_outp, y_load_outp, stops=(y_bal_outp,) if closer else ())
 
     ports = {"width": width, "height": height, "in_p": y_a, "in_n": y_b, "out_p": y_outp, "out_n": y_outn,
              "vss": 0.4, "vbn": y_vbn, "vdd": snap(y_rail + 0.45), "vbp": y_vbp}
@@ -712,8 +744,10 @@ def main():
     DEVICES.cells = kit_devices(DEVICES.wanted, out / "devices.gds")
 
     print("drawing the blocks")
-    stage, stage_ports = mcml_cell("mcml_stage", STAGE, closer=False)
-    closer, closer_ports = mcml_cell("mcml_closer", CLOSER, closer=True)
+    # the stage and the closer share one width, so that the ring's columns and rails line up
+    width = max(mcml_width(STAGE), mcml_width(CLOSER))
+    stage, stage_ports = mcml_cell("mcml_stage", STAGE, closer=False, width=width)
+    closer, closer_ports = mcml_cell("mcml_closer", CLOSER, closer=True, width=width)
     ring, lengths = ring_cell(stage, closer, stage_ports, closer_ports)
     replica = replica_cell(REPLICA)
     for name, length in sorted(lengths.items()):
