@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/bodring.toml
 COSIM_VVP := build/cosim/tdc_logic_cosim.vvp
 
-.PHONY: all cosim unit logic test signoff demo tables clean
+.PHONY: all cosim unit logic test signoff demo tables clean layout
 
 all: cosim
 
@@ -21,9 +21,13 @@ logic:
 # the whole check that CI runs
 test: cosim unit logic signoff
 
-signoff: cosim
+# drawn blocks first, then the whole converter
+BLOCK_CONFIGS := signoff/mcml_stage.toml signoff/mcml_closer.toml signoff/ring.toml signoff/replica_bias.toml
+
+signoff: cosim layout
 	@echo "open items (signoff/pending):"
 	@sed -e 's/^/  /' signoff/pending
+	for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 	$(PYTHON) tools/bench_times.py
 
@@ -40,7 +44,6 @@ clean:
 
 # drawn core: GDS under build/layout, pictures under doc/layout
 LAYOUT_VENV := build/venv
-.PHONY: layout
 layout: $(LAYOUT_VENV)/bin/python
 	$(LAYOUT_VENV)/bin/python layout/draw.py
 
