@@ -20,9 +20,9 @@ STAGE = {
 }
 CLOSER = {
     "Mtail": ("nmos", 72, 0.5, 12),
-    "Mrun": ("nmos", 30, 0.13, 15),
-    "Mrunb": ("nmos", 30, 0.13, 15),
-    "Mbal": ("nmos", 30, 0.13, 15),
+    "Mrun": ("nmos", 32, 0.13, 16),
+    "Mrunb": ("nmos", 6, 0.13, 3),
+    "Mbal": ("nmos", 6, 0.13, 3),
     "Mfbp": ("nmos", 10, 0.13, 5),
     "Mfbn": ("nmos", 10, 0.13, 5),
     "Mlp": ("pmos", 8, 0.13, 6),

@@ -3,14 +3,16 @@
 * tail, same twelve units as a stage
 XMtail tail vbn vss vss sg13_lv_nmos w=72u l=0.5u ng=12
 
-* Run switch pair on full-swing CMOS gates, in triode at 20 uA/um. Its drop of about 20 mV
-* keeps the tail node above the tail's 2 ID/gm at ss_hot.
-XMrun upper run tail vss sg13_lv_nmos w=30u l=0.13u ng=15
-XMrunb outn runb tail vss sg13_lv_nmos w=30u l=0.13u ng=15
+* Run switch pair on full-swing CMOS gates. The run side carries the ring's current in
+* triode at 20 uA/um, and its drop of about 20 mV keeps the tail node above the tail's
+* 2 ID/gm at ss_hot. The runb side only holds the idle state, so it is small to keep its
+* drain off the closer's output.
+XMrun upper run tail vss sg13_lv_nmos w=32u l=0.13u ng=16
+XMrunb outn runb tail vss sg13_lv_nmos w=6u l=0.13u ng=3
 
 * Balance the run device's drain on outn with an off copy on outp, so both closer outputs
 * carry the same junction capacitance.
-XMbal outp vss tail vss sg13_lv_nmos w=30u l=0.13u ng=15
+XMbal outp vss tail vss sg13_lv_nmos w=6u l=0.13u ng=3
 
 * feedback pair, same as a stage so ph5 sees a stage load
 XMfbp outp fbp upper vss sg13_lv_nmos w=10u l=0.13u ng=5
