@@ -37,3 +37,18 @@ tables:
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := benches/crossings/crossings.toml
+CROSSING_BENCHES := ring ring_supply replica_loop startup prescaler mcml2cmos strongarm start_stop halt
+
+.PHONY: crossings sweep_stop
+
+crossings:
+	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out build/crossings/signoff
+	$(PYTHON) benches/crossings/summary.py $(CROSSINGS) build/crossings/signoff/spec --out build/crossings/summary.md
+
+# whole converter, stop swept over one ring period at tt and ss_hot, outside CI
+sweep_stop: cosim
+	-signoff sim benches/crossings/sweep_stop.toml sweep_stop -j 2 --out build/sweep_stop
+	@for log in build/sweep_stop/spec/sweep_stop/*/post.log; do echo "$$log"; cat "$$log"; done
