@@ -52,3 +52,4 @@ crossings:
 sweep_stop: cosim
 	-signoff sim benches/crossings/sweep_stop.toml sweep_stop -j 2 --out build/sweep_stop
 	@for log in build/sweep_stop/spec/sweep_stop/*/post.log; do echo "$$log"; cat "$$log"; done
+	$(PYTHON) tools/bench_times.py build/sweep_stop/spec
