@@ -4,7 +4,8 @@ bodring stop swept over one ring period
 .include spice/prescaler.sp
 .include benches/converter.inc
 
-* 52 shots of 2 ns plus 7 ps per shot, 364 ps in all, which covers one period at every corner
+* 52 shots of 2 ns plus 7 ps per shot, so the stop moves 357 ps in all. The sweep_period row
+* checks that this still covers one ring period.
 .param first = 40n
 .param spacing = 75n
 .param interval = 2n
