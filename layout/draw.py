@@ -32,24 +32,30 @@ CLOSER = {
 }
 
 REPLICA = {
-    "Mdiode": ("nmos", 2, 1, 1),
-    "Mref": ("nmos", 2, 1, 1),
-    "Mrtail": ("nmos", 2, 1, 1),
-    "Motail": ("nmos", 2, 1, 1),
+    "Mdiode": ("nmos", 6, 0.5, 1),
+    "Mref": ("nmos", 6, 0.5, 1),
+    "Mrtail": ("nmos", 6, 0.5, 1),
+    "Motail": ("nmos", 6, 0.5, 1),
+    "Mrefp": ("nmos", 1, 0.13, 1),
+    "Mrpair": ("nmos", 1, 0.13, 1),
+    "Mrload": ("pmos", 0.67, 0.13, 1),
     "Moa": ("nmos", 4, 1, 1),
     "Mob": ("nmos", 4, 1, 1),
     "Mmd": ("pmos", 4, 1, 1),
     "Mmo": ("pmos", 4, 1, 1),
-    "Mrpair": ("nmos", 1, 0.13, 1),
-    "Mrload": ("pmos", 0.6, 0.13, 1),
-    "Rvbn": ("rppd", 0.5, 4),
-    "Rref": ("rppd", 0.5, 15.4),
-    "Rload": ("rppd", 0.5, 23.1),
-    "Cvbn": ("cmim", 10, 10),
+    "Rvbn": ("rppd", 1, 1),
+    "Rref": ("rppd", 0.5, 13.86),
+    "Rtrack": ("rppd", 0.5, 300),
+    "Rload": ("rppd", 0.5, 20.79),
+    "Cvbn": ("cmim", 15, 15),
     "Cc": ("cmim", 30, 30),
 }
 # The OTA's pair and mirror are drawn as two fingers each, in ABBA order, so that they share a centroid.
+# The tail-density devices keep one 6 um finger each, the ring tails' own, so that they mirror them exactly.
 SPLIT = {"Moa": 2, "Mob": 2, "Mmd": 2, "Mmo": 2}
+# Rtrack is folded into straight segments in series, which LVS merges back into one resistor.
+FOLDS = {"Rtrack": 15}
+FOLD_PITCH = 0.86
 
 # GDS layers
 ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
@@ -130,15 +136,17 @@ class Devices:
         self.wanted, self.cells = {}, {}
 
     @staticmethod
-    def name(kind, width, length):
-        return f"{kind}_w{width:g}_l{length:g}".replace(".", "p")
+    def name(kind, width, length, segments=1):
+        return (f"{kind}_w{width:g}_l{length:g}" + (f"_s{segments}" if segments > 1 else "")).replace(".", "p")
 
-    def want(self, kind, width, length):
+    def want(self, kind, width, length, segments=1):
         params = {"w": f"{width:g}u", "l": f"{length:g}u"} | ({"ng": "1"} if kind in ("nmos", "pmos") else {})
-        self.wanted[self.name(kind, width, length)] = (kind, params)
+        if segments > 1:
+            params |= {"NumberOfSegments": str(segments), "SegmentConnection": "Serial", "SegmentSpacing": f"{FOLD_PITCH:g}u"}
+        self.wanted[self.name(kind, width, length, segments)] = (kind, params)
 
-    def __call__(self, kind, width, length):
-        return self.cells[self.name(kind, width, length)]
+    def __call__(self, kind, width, length, segments=1):
+        return self.cells[self.name(kind, width, length, segments)]
 
 
 DEVICES = Devices()
@@ -311,7 +319,10 @@ def contacts(cell, x0, x1, y):
 
 def want_devices(sizes):
     for name, (kind, width, length, *fingers) in sizes.items():
-        DEVICES.want(kind, snap(width / SPLIT.get(name, fingers[0])) if fingers else width, length)
+        if fingers:
+            DEVICES.want(kind, snap(width / SPLIT.get(name, fingers[0])), length)
+        else:
+            DEVICES.want(kind, width, snap(length / FOLDS.get(name, 1)), FOLDS.get(name, 1))
 
 
 def row_width(fingers, length, shared):
@@ -481,21 +492,30 @@ def mcml_cell(name, sizes, closer, width):
 # replica bias
 
 def replica_cell(sizes):
-    """Transistor rows stacked in one column, a Metal3 trunk for each net beside them, then the rppd and the cmim.
+    """Transistor rows stacked in one column with a Metal3 trunk for each net on their left, and the
+    resistors and capacitors further left, joined to the trunks in Metal4.
 
     Every row's Metal2 tracks and gate bars run out to the trunks on their left, so that no wiring crosses a row.
     """
     cell = gdstk.Cell("replica_bias")
-    nets = ["vss", "vdd", "ibias", "vbn", "vref", "rtail", "otail", "rep", "mirror", "vbp", "vbp_sense"]
-    x_trunk = {net: snap(45.0 + k * 0.7) for k, net in enumerate(nets)}
-    x_rows = snap(x_trunk[nets[-1]] + 7.0)
+    nets = ["vss", "vdd", "vbp", "vbn", "ibias", "vref", "rep", "vbp_sense", "mirror", "otail", "rtail", "refx"]
     stops = {net: [] for net in nets}
+    reach = {net: [] for net in nets}
+    links = []
 
     def finger(name):
         kind, width, length, fingers = sizes[name]
         return kind, snap(width / SPLIT.get(name, fingers)), length
 
-    reach = {net: [] for net in nets}
+    # floorplan from the left: compensation capacitor, resistors, trunks, transistor rows
+    _, cc_width, _ = sizes["Cc"]
+    x_cc, y_cc = 0.6, 0.6
+    x_res = snap(x_cc + cc_width + 4.4)
+    y_res = 2.5
+    x_rref = snap(x_res + (FOLDS["Rtrack"] - 1) * FOLD_PITCH + 1.6)
+    x_rload = snap(x_rref + 1.6)
+    x_rvbn = snap(x_rload + 1.6)
+    x_trunk = {net: snap(x_rvbn + 3.0 + k * 0.7) for k, net in enumerate(nets)}
 
     def out(net, y, x_from):
         """Metal2 from x_from left to the trunk of net."""
@@ -504,7 +524,12 @@ def replica_cell(sizes):
 
     def link(net, y, x_from):
         """Metal4 from x_from to the trunk of net."""
-        rect(cell, METAL[4], min(x_from, x_trunk[net]) - 0.2, y - 0.3, max(x_from, x_trunk[net]) + 0.2, y + 0.3)
+        x0, x1 = min(x_from, x_trunk[net]) - 0.2, max(x_from, x_trunk[net]) + 0.2
+        for other, y_other, x0_other, x1_other in links:
+            if other != net and abs(y - y_other) < 0.81 and x0 < x1_other and x0_other < x1:
+                raise SystemExit(f"replica_bias: the Metal4 links of {net} and {other} cross at y = {y:g}")
+        links.append((net, y, x0, x1))
+        rect(cell, METAL[4], x0, y - 0.3, x1, y + 0.3)
         via(cell, 3, 4, x_trunk[net], y)
         reach[net].append(y)
 
@@ -517,24 +542,33 @@ def replica_cell(sizes):
 
     rows = [
         # devices, owners, roles, gates, nets, gate sides, tracks (role: height in the finger)
-        (("Mref", "Mdiode"), "ab", ["da", "s", "db"], {"a": "vbn", "b": "ibias"}, {"s": "vss", "da": "vref", "db": "ibias"},
-         {"a": 1, "b": -1}, {"da": 0.4, "s": 1.0, "db": 1.6}),
-        (("Mrtail", "Motail"), "ab", ["da", "s", "db"], {"a": "vbn", "b": "vbn"}, {"s": "vss", "da": "rtail", "db": "otail"},
-         {"a": 1, "b": 1}, {"da": 0.4, "s": 1.0, "db": 1.6}),
+        (("Mdiode", "Motail"), "ab", ["da", "s", "db"], {"a": "ibias", "b": "vbn"}, {"s": "vss", "da": "ibias", "db": "otail"},
+         {"a": -1, "b": 1}, {"da": 1.0, "s": 3.0, "db": 5.0}),
+        (("Mref", "Mrtail"), "ab", ["da", "s", "db"], {"a": "vbn", "b": "vbn"}, {"s": "vss", "da": "refx", "db": "rtail"},
+         {"a": 1, "b": 1}, {"da": 1.0, "s": 3.0, "db": 5.0}),
+        (("Mrefp",), "a", ["da", "s"], {"a": "vdd"}, {"s": "refx", "da": "vref"}, {"a": 1}, {"da": 0.3, "s": 0.75}),
+        (("Mrpair",), "a", ["da", "s"], {"a": "vdd"}, {"s": "rtail", "da": "rep"}, {"a": 1}, {"da": 0.3, "s": 0.75}),
         (("Moa", "Mob"), "abba", ["da", "s", "db", "s", "da"], {"a": "rep", "b": "vref"}, {"s": "otail", "da": "mirror", "db": "vbp"},
          {"a": 1, "b": -1}, {"da": 0.4, "s": 1.0, "db": 1.6}),
-        (("Mrpair",), "a", ["da", "s"], {"a": "vdd"}, {"s": "rtail", "da": "rep"}, {"a": 1}, {"da": 0.3, "s": 0.75}),
         (("Mmd", "Mmo"), "abba", ["da", "s", "db", "s", "da"], {"a": "mirror", "b": "mirror"}, {"s": "vdd", "da": "mirror", "db": "vbp"},
          {"a": 1, "b": 1}, {"da": 0.4, "s": 1.0, "db": 1.6}),
         (("Mrload",), "a", ["da", "s"], {"a": "vbp_sense"}, {"s": "vdd", "da": "rep"}, {"a": -1}, {"da": 0.3}),
     ]
+    for devices, _, _, _, _, _, _ in rows:
+        if len({finger(name) for name in devices}) > 1:
+            raise SystemExit(f"replica_bias: {', '.join(devices)} must have one finger size to share a row")
+    half = max(row_width(len(owners), finger(devices[0])[2], 2) for devices, owners, *_ in rows) / 2
+    x_rows = snap(x_trunk[nets[-1]] + 1.5 + half)
+    x_left, x_right = x_trunk["vss"] - 0.6, snap(x_rows + half + 1.0)
+
+    # transistor rows, bottom up
     y = 1.5
     well = []
     for devices, owners, roles, gates, row_nets, sides, tracks in rows:
         kind, width, length = finger(devices[0])
         if kind == "pmos" and not well:
             y = snap(y + 0.5)
-        row = Row(cell, kind, width, length, x_rows + 6.0, y, list(owners), roles, gates, row_nets, sides)
+        row = Row(cell, kind, width, length, x_rows, y, list(owners), roles, gates, row_nets, sides)
         for role, height in tracks.items():
             track_y = row.track(row_nets[role], height)
             out(row_nets[role], track_y, row.left + 0.2)
@@ -545,13 +579,19 @@ def replica_cell(sizes):
             bar_out(row, group, net)
         if kind == "pmos":
             well.append(row)
-        top = y + width
-        y = snap(top + 1.5)
+        y = snap(y + width + 1.5)
+        # a second substrate tie above the tail rows keeps the upper NMOS rows within reach of one (LU.b)
+        if "Mrtail" in devices:
+            y_tie = snap(y - 0.5)
+            ptap_rail(cell, x_left, x_right, y_tie, y_tie + 0.8)
+            via(cell, 1, 3, x_trunk["vss"], y_tie + 0.4)
+            reach["vss"].append(snap(y_tie + 0.4))
+            y = snap(y_tie + 0.8 + 1.0)
+
     # the last PMOS row runs its source strips up to the vdd rail
     last = well[-1]
     y_rail = snap(last.y + last.width + 0.35)
     last.extend("vdd", y_rail + 0.4)
-    x_left, x_right = x_trunk["vss"] - 0.6, x_rows + 13.0
     rect(cell, METAL[1], x_left, y_rail, x_right, y_rail + 0.9)
     well_x0, well_x1 = min(r.left for r in well) - 0.31, max(r.right for r in well) + 0.31
     rect(cell, ACTIV, well_x0 + 0.24, y_rail + 0.3, well_x1 - 0.24, y_rail + 0.7)
@@ -565,28 +605,42 @@ def replica_cell(sizes):
     via(cell, 1, 3, x_trunk["vdd"], y_rail + 0.45)
     reach["vdd"].append(snap(y_rail + 0.45))
 
-    # resistors, upright, left of the trunks; each end goes right to its trunk in Metal2
-    x_res = 40.0
-    for k, (name, low, high, bottom) in enumerate((("Rload", "rep", "vdd", 1.2), ("Rref", "vref", "vdd", 2.7), ("Rvbn", "ibias", "vbn", 4.2))):
+    # resistors, upright and top-aligned with the folded Rtrack, each end out to its trunk in Metal4
+    _, track_w, track_l = sizes["Rtrack"]
+    segment = snap(track_l / FOLDS["Rtrack"])
+    cell.add(gdstk.Reference(DEVICES("rppd", track_w, segment, FOLDS["Rtrack"]), (x_res, y_res)))
+    y_top = snap(y_res + segment)
+    placed = {}
+    for name, x, y_high in (("Rref", x_rref, y_top), ("Rload", x_rload, y_top - 1.0), ("Rvbn", x_rvbn, y_res + 3.0)):
         _, width, length = sizes[name]
-        x = snap(x_res + k * 1.6)
-        cell.add(gdstk.Reference(DEVICES("rppd", width, length), (x, bottom)))
-        for net, y_end in ((low, bottom - 0.28), (high, bottom + length + 0.28)):
-            via(cell, 1, 4, x + width / 2, y_end)
-            link(net, snap(y_end), x + width / 2)
+        cell.add(gdstk.Reference(DEVICES("rppd", width, length), (x, snap(y_high - length))))
+        placed[name] = (snap(x + width / 2), snap(y_high - length - 0.28), snap(y_high + 0.28))
+    for name, low, high in (("Rref", "vdd", "vref"), ("Rload", "vdd", "rep"), ("Rvbn", "ibias", "vbn")):
+        x, y_low, y_high = placed[name]
+        for net, y_end in ((low, y_low), (high, y_high)):
+            via(cell, 1, 4, x, y_end)
+            link(net, y_end, x)
+    # Rtrack's last segment ends at the top, beside Rref's vref end; its first ends at the bottom on vss
+    x_last = snap(x_res + (FOLDS["Rtrack"] - 1) * FOLD_PITCH)
+    rect(cell, METAL[1], x_last + 0.02, y_top + 0.13, placed["Rref"][0] + 0.23, y_top + 0.43)
+    x_first = snap(x_res + track_w / 2)
+    via(cell, 1, 4, x_first, snap(y_res - 0.28))
+    link("vss", snap(y_res - 0.28), x_first)
 
     # capacitors: the bottom plate (Metal5) and the top plate (TopMetal1, through a landing) reach their trunks in Metal4
-    x_cap = 0.6
-    for name, top_net, bottom_net, y_cap in (("Cc", "vdd", "vbp", 0.6), ("Cvbn", "vbn", "vss", 33.0)):
+    _, cvbn_width, _ = sizes["Cvbn"]
+    y_cvbn = snap(y_top + 0.43 + 2.5)
+    for name, top_net, bottom_net, x_cap, y_cap, y_links in (
+            ("Cc", "vdd", "vbp", x_cc, y_cc, (placed["Rref"][1], 12.0)),
+            ("Cvbn", "vbn", "vss", x_res, y_cvbn, (y_cvbn + 12.0, y_cvbn + 5.0))):
         _, width, length = sizes[name]
         device = DEVICES("cmim", width, length)
         cell.add(gdstk.Reference(device, (x_cap, y_cap)))
         top = [p for p in device.polygons if (p.layer, p.datatype) == TOPMETAL1][0].bounding_box()
-        y_bottom_link = snap(y_cap + length / 2)
+        y_top_link, y_bottom_link = y_links
         via(cell, 4, 5, x_cap + width - 1.0, y_bottom_link)
         link(bottom_net, y_bottom_link, x_cap + width - 1.0)
         # top plate out past the bottom plate's edge to a Metal5 landing
-        y_top_link = snap(y_cap + top[1][1] - 1.2)
         x_land = snap(x_cap + width + 0.6 + 1.5)
         rect(cell, TOPMETAL1, x_cap + top[1][0] - 1.64, y_top_link - 0.82, x_land + 0.82, y_top_link + 0.82)
         rect(cell, METAL[5], x_land - 0.31, y_top_link - 0.31, x_land + 0.31, y_top_link + 0.31)

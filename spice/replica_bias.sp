@@ -25,7 +25,6 @@ XMrtail rtail vbn vss vss sg13_lv_nmos w=6u l=0.5u
 XMrpair rep vdd rtail vss sg13_lv_nmos w=1u l=0.13u
 XMrload rep vbp_sense vdd vdd sg13_lv_pmos w=0.67u l=0.13u
 XRload vdd rep vss rppd w=0.5u l=20.79u
-Xwrep rep vss cparasitic c=3f
 
 * Five-transistor OTA, NMOS input, PMOS mirror on the replica side. Its balance point and the
 * load gate both sit a fixed drop below vdd, so the systematic offset does not move with the
