@@ -28,6 +28,23 @@ Xa3 p3 n3 clk q3 qb3 vdd 0 strongarm
 Xa4 p4 n4 clk q4 qb4 vdd 0 strongarm
 Xa5 p5 n5 clk q5 qb5 vdd 0 strongarm
 
+* phase runs to taps and samplers
+* Each run is about 30 um of 0.2 um Metal4 and Metal3, 1 um from its partner, from the phase
+* pin out of the ring's edge to a tap buffer and a sampler beside it, and the kit's extraction
+* capacitances put it at 4.8 fF with the partner's coupling counted twice.
+Xwph0p p0 0 cparasitic c=5f
+Xwph0n n0 0 cparasitic c=5f
+Xwph1p p1 0 cparasitic c=5f
+Xwph1n n1 0 cparasitic c=5f
+Xwph2p p2 0 cparasitic c=5f
+Xwph2n n2 0 cparasitic c=5f
+Xwph3p p3 0 cparasitic c=5f
+Xwph3n n3 0 cparasitic c=5f
+Xwph4p p4 0 cparasitic c=5f
+Xwph4n n4 0 cparasitic c=5f
+Xwph5p p5 0 cparasitic c=5f
+Xwph5n n5 0 cparasitic c=5f
+
 .option method=gear reltol=1e-4
 .control
 save v(p3) v(n3) v(xring.xs3.tail) v(xring.xclose.tail)

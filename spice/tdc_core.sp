@@ -11,6 +11,24 @@ Xcvbna vbna vss cap_cmim w=20u l=20u
 
 * ring and its phase loads
 Xring run runb p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 vbn vbp vdda vss ring
+
+* phase runs to taps and samplers
+* Each run is about 30 um of 0.2 um Metal4 and Metal3, 1 um from its partner, from the phase
+* pin out of the ring's edge to a tap buffer and a sampler beside it, and the kit's extraction
+* capacitances put it at 4.8 fF with the partner's coupling counted twice.
+Xwph0p p0 vss cparasitic c=5f
+Xwph0n n0 vss cparasitic c=5f
+Xwph1p p1 vss cparasitic c=5f
+Xwph1n n1 vss cparasitic c=5f
+Xwph2p p2 vss cparasitic c=5f
+Xwph2n n2 vss cparasitic c=5f
+Xwph3p p3 vss cparasitic c=5f
+Xwph3n n3 vss cparasitic c=5f
+Xwph4p p4 vss cparasitic c=5f
+Xwph4n n4 vss cparasitic c=5f
+Xwph5p p5 vss cparasitic c=5f
+Xwph5n n5 vss cparasitic c=5f
+
 Xtap0 p0 n0 t0p t0n vbn vbp vdda vss tap_buffer
 Xtap1 p1 n1 t1p t1n vbn vbp vdda vss tap_buffer
 Xtap2 p2 n2 t2p t2n vbn vbp vdda vss tap_buffer
