@@ -620,7 +620,7 @@ def replica_cell(sizes):
         for net, y_end in ((low, y_low), (high, y_high)):
             via(cell, 1, 4, x, y_end)
             link(net, y_end, x)
-    # Rtrack's last segment ends at the top, beside Rref's vref end; its first ends at the bottom on vss
+    # Rtrack ends at the top beside Rref's vref end, and starts at the bottom on vss
     x_last = snap(x_res + (FOLDS["Rtrack"] - 1) * FOLD_PITCH)
     rect(cell, METAL[1], x_last + 0.02, y_top + 0.13, placed["Rref"][0] + 0.23, y_top + 0.43)
     x_first = snap(x_res + track_w / 2)
