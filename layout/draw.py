@@ -171,6 +171,19 @@ def single(fingers):
     return ["a"] * fingers, ["s" if k % 2 == 0 else "da" for k in range(fingers + 1)]
 
 
+def flanked(inner, outer):
+    """Device a in the middle, b at the left end and c at the right end, mirrored about a shared source net."""
+    if inner % 2:
+        raise SystemExit("the middle device of a flanked row needs an even finger count")
+    total = inner + 2 * outer
+    owners = ["b"] * outer + ["a"] * inner + ["c"] * outer
+    nodes = []
+    for k in range(total + 1):
+        owner = "b" if k < outer else "c" if k > outer + inner else "a"
+        nodes.append("s" if (k - outer) % 2 == 0 else "d" + owner)
+    return owners, nodes
+
+
 class Row:
     """ng=1 kit transistors at the contacted pitch, so that neighbours share a diffusion and its contacts.
 
@@ -326,20 +339,28 @@ def mcml_width(sizes):
     _, _, load_l, load_ng = sizes["Mlp"]
     _, res_w, res_l = sizes["Rlp"]
     rows = [row_width(tail_ng, tail_l, 2), row_width(2 * load_ng, load_l, 2) + 0.62 + 2 * (res_l + 1.22 + 0.4 + 1.0)]
-    for name in ("Mrun", "Mbal", "Minp", "Mfbp"):
+    for name in ("Minp", "Mfbp"):
         if name in sizes:
             _, _, length, fingers = sizes[name]
-            rows.append(row_width(fingers * (1 if name == "Mbal" else 2), length, 0))
+            rows.append(row_width(2 * fingers, length, 0))
+    if "Mrun" in sizes:
+        fingers = sum(sizes[name][3] for name in ("Mrun", "Mrunb", "Mbal"))
+        rows.append(row_width(fingers, sizes["Mrun"][2], 0))
     return snap(max(rows) + 1.0)
 
 
 def mcml_cell(name, sizes, closer, width):
     """A tail row, one or two pair rows and a load row between a vss rail with substrate taps and a vdd rail."""
     cell = gdstk.Cell(name)
-    pairs = (("Mfbp", "Mfbn"), ("Mrun", "Mrunb")) if closer else (("Minp", "Minn"),)
+    pairs = (("Mfbp", "Mfbn"), ("Mrunb", "Mbal")) if closer else (("Minp", "Minn"),)
     for first, second in pairs + (("Mlp", "Mln"), ("Rlp", "Rln")):
         if sizes[first] != sizes[second]:
             raise SystemExit(f"{name}: {first} and {second} must be the same size to be drawn as a matched pair")
+    if closer:
+        switches = {(kind, snap(width / fingers), length) for kind, width, length, fingers in
+                    (sizes[one] for one in ("Mrun", "Mrunb", "Mbal"))}
+        if len(switches) != 1:
+            raise SystemExit(f"{name}: Mrun, Mrunb and Mbal need one finger size to share a row")
     _, tail_w, tail_l, tail_ng = sizes["Mtail"]
     _, pair_w, pair_l, pair_ng = sizes["Mfbp" if closer else "Minp"]
     _, load_w, load_l, load_ng = sizes["Mlp"]
@@ -379,33 +400,30 @@ def mcml_cell(name, sizes, closer, width):
     label(cell, 2, "outn", width - 0.1, y_outn)
 
     y_next = snap(y_pair + pair_f + 1.1)
-    x_run, x_runb = snap(middle - 3.0), snap(middle + 3.0)
     if closer:
+        # Place the run switch in the middle of one row, runb at the outn end and the off balance device
+        # at the outp end. The ends mirror each other to give both outputs the same diffusion and track.
         _, run_w, run_l, run_ng = sizes["Mrun"]
         run_f = snap(run_w / run_ng)
-        owners, nodes = interleaved(run_ng)
-        run = Row(cell, "nmos", run_f, run_l, middle, y_next, owners, nodes, {"a": "run", "b": "runb"},
-                  {"s": "tail", "da": "upper", "db": "outn"}, {"a": -1, "b": 1})
-        y_run_outn = run.track("outn", 0.25, tight=True)
+        owners, nodes = flanked(run_ng, sizes["Mrunb"][3])
+        run = Row(cell, "nmos", run_f, run_l, middle, y_next, owners, nodes, {"a": "run", "b": "runb", "c": "vss"},
+                  {"s": "tail", "da": "upper", "db": "outn", "dc": "outp"}, {"a": -1, "b": 1, "c": 1})
+        y_run_outn = run.track("outn", 0.25, x1=middle - 1.2, tight=True)
+        y_run_outp = run.track("outp", 0.25, x0=middle + 1.2, tight=True)
         y_run_tail = run.track("tail", run_f / 2)
         y_upper = run.track("upper", run_f - 0.25)
-        y_run, y_runb = run.bar("a", x0=x_run - 0.145), run.bar("b", x1=x_runb + 0.145)
-        y_next = snap(y_next + run_f + 1.1)
+        # runb and the balance gate leave in the gaps beside the row, clear of the output tracks
+        x_run = middle
+        x_runb, x_bal = snap(run.x - ISLAND_GAP / 2), snap(run.x + run.span + ISLAND_GAP / 2)
+        y_run = run.bar("a")
+        y_runb, y_bal = run.bar("b", x0=x_runb - 0.145), run.bar("c", x1=x_bal + 0.145)
 
-        # the off copy of the run device that balances outp, its gate held to vss
-        _, bal_w, bal_l, bal_ng = sizes["Mbal"]
-        bal_f = snap(bal_w / bal_ng)
-        owners, nodes = single(bal_ng)
-        bal = Row(cell, "nmos", bal_f, bal_l, middle, y_next, owners, nodes, {"a": "vss"}, {"s": "tail", "da": "outp"}, {"a": -1})
-        y_bal_outp = bal.track("outp", 0.25, tight=True)
-        y_bal_tail = bal.track("tail", bal_f / 2)
-        x_bal = snap(middle - 3.6)
-        y_bal_bar = bal.bar("a", x0=x_bal - 0.145)
-        via1_on_bar(cell, x_bal, y_bal_bar)
-        rect(cell, METAL[3], x_bal - 0.1, 0.4 - 0.195, x_bal + 0.1, y_bal_bar + 0.145)
-        rect(cell, VIA[2], x_bal - 0.095, y_bal_bar - 0.095, x_bal + 0.095, y_bal_bar + 0.095)
+        # balance gate down to the vss rail
+        via1_on_bar(cell, x_bal, y_bal)
+        rect(cell, METAL[3], x_bal - 0.1, 0.4 - 0.195, x_bal + 0.1, y_bal + 0.145)
+        rect(cell, VIA[2], x_bal - 0.095, y_bal - 0.095, x_bal + 0.095, y_bal + 0.095)
         via(cell, 1, 3, x_bal, 0.4)
-        y_next = snap(y_next + bal_f + 1.1)
+        y_next = snap(y_next + run_f + 1.1)
     # the load row keeps clear of the input bar, which it would otherwise load
     y_load = snap(y_next + 0.5)
 
@@ -460,7 +478,7 @@ def mcml_cell(name, sizes, closer, width):
         jumper(cell, middle + 2.2, y_tail_track, y_source)
         jumper(cell, middle - 1.2, y_outn, y_load_outn)
     else:
-        jumper(cell, middle - 2.2, y_tail_track, y_bal_tail, stops=(y_run_tail,))
+        jumper(cell, middle - 2.2, y_tail_track, y_run_tail)
         jumper(cell, middle + 2.2, y_upper, y_source)
         jumper(cell, middle - 1.2, y_outn, y_load_outn, stops=(y_run_outn,))
         # run and runb leave upwards to the top edge
@@ -469,7 +487,7 @@ def mcml_cell(name, sizes, closer, width):
             rect(cell, METAL[3], x - 0.1, y_bar - 0.145, x + 0.1, height)
             rect(cell, VIA[2], x - 0.095, y_bar - 0.095, x + 0.095, y_bar + 0.095)
             label(cell, 3, net, x, height - 0.1)
-    jumper(cell, middle + 1.2, y_outp, y_load_outp, stops=(y_bal_outp,) if closer else ())
+    jumper(cell, middle + 1.2, y_outp, y_load_outp, stops=(y_run_outp,) if closer else ())
 
     ports = {"width": width, "height": height, "in_p": y_a, "in_n": y_b, "out_p": y_outp, "out_n": y_outn,
              "vss": 0.4, "vbn": y_vbn, "vdd": snap(y_rail + 0.45), "vbp": y_vbp}
