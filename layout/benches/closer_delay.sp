@@ -1,4 +1,4 @@
-bodring closer delay with run asserted, driven and loaded by stages
+bodring closer delay with run asserted, against the stage that it drives
 .include spice/replica_bias.sp
 .include spice/tap_buffer.sp
 .include spice/strongarm.sp
@@ -20,10 +20,11 @@ Vrunb runbs 0 0
 Rrun runs run 50
 Rrunb runbs runb 50
 
-* stage 5, the closer and stage 1, each output with a tap buffer and a sampler
+* stage 5, the closer and stages 1 and 2, each output but stage 2's with a tap buffer and a sampler
 Xdrive inp inn dp dn vbn vbp vdd 0 mcml_stage
 Xdut dp dn run runb op on vbn vbp vdd 0 mcml_closer
 Xnext op on np nn vbn vbp vdd 0 mcml_stage
+Xlast np nn lp ln vbn vbp vdd 0 mcml_stage
 Xtd dp dn tdp tdn vbn vbp vdd 0 tap_buffer
 Xto op on top ton vbn vbp vdd 0 tap_buffer
 Xtn np nn tnp tnn vbn vbp vdd 0 tap_buffer
@@ -37,22 +38,33 @@ Xwdp dp 0 cparasitic c=1.3f
 Xwdn dn 0 cparasitic c=1.3f
 Xwop op 0 cparasitic c=1.3f
 Xwon on 0 cparasitic c=1.3f
+Xwnp np 0 cparasitic c=1.3f
+Xwnn nn 0 cparasitic c=1.3f
 
 .option method=gear reltol=1e-4
 .control
-save v(dp) v(dn) v(op) v(on)
+save v(dp) v(dn) v(op) v(on) v(np) v(nn)
 tran 0.5p 1.5n
 let dd = v(dp) - v(dn)
 let od = v(op) - v(on)
+let nd = v(np) - v(nn)
 
-* the closer inverts, so a rising input gives a falling output
+* crossings of each edge through the closer, which inverts, and through stage 1
 meas tran drive_rise when dd=0 rise=1
 meas tran out_fall when od=0 fall=1
+meas tran next_fall when nd=0 fall=1
 meas tran drive_fall when dd=0 fall=1
 meas tran out_rise when od=0 rise=1
+meas tran next_rise when nd=0 rise=1
+
+* closer and stage delays of the same edge, and their ratio
 let delay_ps = (out_fall - drive_rise) * 1e12
-print delay_ps
+let next_delay_ps = (next_fall - out_fall) * 1e12
+let delay_ratio = delay_ps / next_delay_ps
+print delay_ps next_delay_ps delay_ratio
 let delay_ps = (out_rise - drive_fall) * 1e12
-print delay_ps
+let next_delay_ps = (next_rise - out_rise) * 1e12
+let delay_ratio = delay_ps / next_delay_ps
+print delay_ps next_delay_ps delay_ratio
 .endc
 .end
