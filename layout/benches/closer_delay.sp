@@ -20,26 +20,32 @@ Vrunb runbs 0 0
 Rrun runs run 50
 Rrunb runbs runb 50
 
-* stage 5, the closer and stages 1 and 2, each output but stage 2's with a tap buffer and a sampler
+* stage 5, the closer and stages 1 to 3, each phase up to stage 2's output with a tap buffer and a sampler
+* Stage 2 is loaded like a ring phase, because its input pair's Miller charge sets the delay of stage 1.
 Xdrive inp inn dp dn vbn vbp vdd 0 mcml_stage
 Xdut dp dn run runb op on vbn vbp vdd 0 mcml_closer
 Xnext op on np nn vbn vbp vdd 0 mcml_stage
 Xlast np nn lp ln vbn vbp vdd 0 mcml_stage
+Xend lp ln ep en vbn vbp vdd 0 mcml_stage
 Xtd dp dn tdp tdn vbn vbp vdd 0 tap_buffer
 Xto op on top ton vbn vbp vdd 0 tap_buffer
 Xtn np nn tnp tnn vbn vbp vdd 0 tap_buffer
+Xtl lp ln tlp tln vbn vbp vdd 0 tap_buffer
 Vclk clk 0 0
 Xsd dp dn clk sd sdb vdd 0 strongarm
 Xso op on clk so sob vdd 0 strongarm
 Xsn np nn clk sn snb vdd 0 strongarm
+Xsl lp ln clk sl slb vdd 0 strongarm
 
-* route between two cells of the folded ring, about 17 um of Metal2 and Metal3 each way
-Xwdp dp 0 cparasitic c=1.3f
-Xwdn dn 0 cparasitic c=1.3f
-Xwop op 0 cparasitic c=1.3f
-Xwon on 0 cparasitic c=1.3f
-Xwnp np 0 cparasitic c=1.3f
-Xwnn nn 0 cparasitic c=1.3f
+* route between two cells of the folded ring, 22.5 um of Metal2 and Metal3 each way
+Xwdp dp 0 cparasitic c=1.6f
+Xwdn dn 0 cparasitic c=1.6f
+Xwop op 0 cparasitic c=1.6f
+Xwon on 0 cparasitic c=1.6f
+Xwnp np 0 cparasitic c=1.6f
+Xwnn nn 0 cparasitic c=1.6f
+Xwlp lp 0 cparasitic c=1.6f
+Xwln ln 0 cparasitic c=1.6f
 
 .option method=gear reltol=1e-4
 .control
