@@ -357,7 +357,7 @@ def mcml_cell(name, sizes, closer, width):
         if sizes[first] != sizes[second]:
             raise SystemExit(f"{name}: {first} and {second} must be the same size to be drawn as a matched pair")
     if closer:
-        switches = {(kind, snap(width / fingers), length) for kind, width, length, fingers in
+        switches = {(kind, snap(device_width / fingers), length) for kind, device_width, length, fingers in
                     (sizes[one] for one in ("Mrun", "Mrunb", "Mbal"))}
         if len(switches) != 1:
             raise SystemExit(f"{name}: Mrun, Mrunb and Mbal need one finger size to share a row")
@@ -412,7 +412,7 @@ def mcml_cell(name, sizes, closer, width):
         y_run_outp = run.track("outp", 0.25, x0=middle + 1.2, tight=True)
         y_run_tail = run.track("tail", run_f / 2)
         y_upper = run.track("upper", run_f - 0.25)
-        # runb and the balance gate leave in the gaps beside the row, clear of the output tracks
+        # run leaves on the centre line, runb and the balance gate in the gaps beside the row, all clear of the output tracks
         x_run = middle
         x_runb, x_bal = snap(run.x - ISLAND_GAP / 2), snap(run.x + run.span + ISLAND_GAP / 2)
         y_run = run.bar("a")
