@@ -48,7 +48,10 @@ Xo5 rp rn clk q5 qb5 vdd 0 strongarm
 .control
 save v(vdd) v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(p5) v(n5) v(q0) v(q1) v(q2)
 + v(q3) v(q4) v(q5)
-tran 1p 106n 0 20p
+
+* Take the crossings from a short run with fine steps. The long ramp run needs a 20 ps step
+* limit to finish, and that stretches the ring's period by about 4 %.
+tran 0.25p 2.5n
 
 * crossings of the third period, falls then rises, with their slopes
 let d0 = v(p0) - v(n0)
@@ -88,6 +91,9 @@ meas tran srise2 find slope2 at=trise2
 meas tran srise3 find slope3 at=trise3
 meas tran srise4 find slope4 at=trise4
 meas tran srise5 find slope5 at=trise5
+
+* ramps, from a second run
+tran 1p 106n 0 20p
 
 * first high decision of each ramp sampler
 let half = v(vdd)[0] / 2

@@ -1,9 +1,10 @@
 bodring prescaler chain
 .include spice/prescaler.sp
 
-* ring period by corner from the ring bench, ss_hot set in the control block
-.param period = {vdd > 1.25 ? 285p : (vdd < 1.15 ? 332p : 302p)}
+* clock period, set in the control block from the ring below
+.param period = 300p
 .param edge = 45p
+.param ring_on = 1
 
 * supplies, one per block for its current
 Vdd vdd 0 {vdd}
@@ -15,6 +16,27 @@ Vconv vdd vdd_conv 0
 * bias
 Ibias vdd ibias 50u
 Xbias ibias vbn vbp vbp vdd 0 replica_bias
+
+* ring with its phase loads, started first to give the corner's period
+.include spice/ring.sp
+Vrun runs 0 pwl(0 0 0.3n 0 0.33n {ring_on*vdd})
+Vrunb runbs 0 pwl(0 {vdd} 0.3n {vdd} 0.33n {vdd-ring_on*vdd})
+Rrun runs run 50
+Rrunb runbs runb 50
+Xring run runb p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 vbn vbp vdd 0 ring
+Xr0 p0 n0 r0p r0n vbn vbp vdd 0 tap_buffer
+Xr1 p1 n1 r1p r1n vbn vbp vdd 0 tap_buffer
+Xr2 p2 n2 r2p r2n vbn vbp vdd 0 tap_buffer
+Xr3 p3 n3 r3p r3n vbn vbp vdd 0 tap_buffer
+Xr4 p4 n4 r4p r4n vbn vbp vdd 0 tap_buffer
+Xr5 p5 n5 r5p r5n vbn vbp vdd 0 tap_buffer
+Vrclk rclk 0 0
+Xq0 p0 n0 rclk q0 qb0 vdd 0 strongarm
+Xq1 p1 n1 rclk q1 qb1 vdd 0 strongarm
+Xq2 p2 n2 rclk q2 qb2 vdd 0 strongarm
+Xq3 p3 n3 rclk q3 qb3 vdd 0 strongarm
+Xq4 p4 n4 rclk q4 qb4 vdd 0 strongarm
+Xq5 p5 n5 rclk q5 qb5 vdd 0 strongarm
 
 * stage-3-like phase through 50 ohm
 Vsrcp srcp 0 PULSE({vdd-0.4} {vdd} 100p {edge} {edge} {period/2-edge} {period})
@@ -86,13 +108,21 @@ save v(qa0p) v(qa0n) v(qa1p) v(qa1n) v(qb0p) v(qb0n) v(qb1p) v(qb1n) v(ca1) v(cb
 save v(xpsa.xslave0.tail) v(xpsa.xslave0.track) v(xpsa.xslave0.hold)
 save i(vtap) i(vdrv) i(vps) i(vconv)
 
-* Take the slow hot ring period here, because ss_cold and ss_hot share one supply.
-set tstop = 13n
-if $temp > 50
-  alterparam period = 354p
-  reset
-  set tstop = 15n
-end
+* Measure the ring period, then clock the prescalers at it with the ring idle.
+save v(p3) v(n3)
+tran 0.5p 5n
+let d3 = v(p3) - v(n3)
+meas tran ring_first when d3=0 rise=3
+meas tran ring_last when d3=0 rise=13
+let ring_period = (ring_last - ring_first) / 10
+let lsb = ring_period / 12
+set ring_period = "$&ring_period"
+set lsb = "$&lsb"
+echo "prescaler bench: ring period $ring_period s"
+alterparam period = $ring_period
+alterparam ring_on = 0
+reset
+set tstop = 15n
 
 * Run the corner's period, then at the fast corner a margin case at 220 ps.
 * Loop state lives in shell variables, because every run opens a new plot.
@@ -107,16 +137,9 @@ repeat 2
     reset
   end
   tran 1p $tstop
-  let lsb = 302e-12/12
+  let lsb = $lsb
   if v(vdd)[0] > 1.25
-    let lsb = 285e-12/12
     set cases = 2
-  end
-  if v(vdd)[0] < 1.15
-    let lsb = 332e-12/12
-    if $temp > 50
-      let lsb = 354e-12/12
-    end
   end
   echo "prescaler bench: case $caseno transient done, checking the count"
 

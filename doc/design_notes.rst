@@ -51,6 +51,27 @@ Loop phase margin at the fast corner
    ff_cold in the first loop. The present loop has 81 to 92 degrees with a 30 um square
    capacitor.
 
+Tails left saturation at 1.08 V
+   At ss_cold the ring tails (24/1 um at 600 uA, 2 ID/gm near 0.33 V) sat at 0.19 V at the
+   crossing, and lsb_supply read 6.3 % at ss_cold and 9.5 % at ss_hot (ring_supply bench).
+   Wider tails alone (48/1 um, then 72/0.5 um) brought it only to 5 to 6 %, and even ideal
+   tail currents left 2.6 % at ss_cold and 5 % at ss_hot (scratch ring runs at both supply
+   ends). The remaining cause was the replica. Its reference tail sat at vdd - 0.4 V while
+   the replica tail sat a pair's Vgs below vdd, so at 1.08 V the two currents no longer moved
+   together and the loop set a load 13 % higher at ss_hot. Every tail unit is now 6/0.5 um
+   per 50 uA, the reference tail sits under a copy of the replica's input device, and a
+   300 um rppd from the reference node to ground lets the swing rise about 3 % with the
+   supply, because the stage delay still falls with the supply through junction capacitance.
+   The static swing dropped to 0.36 V. lsb_supply is now 0.8 to 2.9 % (ring_supply at the
+   four corners).
+
+Closer tail below its knee at ss_hot
+   With tails of 72/0.5 um the closer's tail node fell to 0.182 V at ss_hot against a
+   2 ID/gm of 0.218 V, because the run switch (12 um) drops about 60 mV in series. The run
+   pair is now 30 um and an off copy on outp balances its drain capacitance, which leaves
+   3 mV of margin at ss_hot (ring bench, tail_margin). The margin is thin, and the figure
+   uses 2 ID/gm, which overstates the knee in moderate inversion.
+
 Prescaler, clock driver and converters
 --------------------------------------
 
@@ -68,11 +89,14 @@ Latches with triode PMOS loads sat metastable
    hold loop gain was about 1 and q stayed near 1.13 V. The latch and driver loads are rppd
    resistors, three widths of the replica's reference.
 
-Latch headroom at ss_cold
+Latch headroom at the slow corners
    The clock pair and the data pair are stacked with about 0.75 V of Vgs each at 1.08 V. The
-   latch tail drain sits at 0.155 V at ss_cold and 0.21 V at ss_hot, below its saturation
-   voltage, so the prescalers get 74 to 76 % of their current and the q swing falls to about
-   0.34 V. The counter still counts at every corner. Not fixed.
+   latch tail drain sat at 0.155 V at ss_cold and 0.21 V at ss_hot, below its saturation
+   voltage, so the prescalers got 74 to 76 % of their current. A clock pair of 8 um instead
+   of 4 um raised the tail to 0.179 V (ss_cold) but loaded the clock driver so much that d
+   rose to 8.0 LSB. The clock pair is now 6 um and the clock driver's common level drop is
+   25 mV instead of 0.1 V, which puts the latch tail at 0.203 V (ss_cold) and 0.240 V
+   (ss_hot) with d at 7.8 and 7.3 LSB (prescaler bench).
 
 Converter duty cycle at ff_cold
    The converter's falling output was slow, giving 60.5 % duty. The first inverter's PMOS is
@@ -90,9 +114,22 @@ Set-reset latch loaded the regenerative nodes
    state, and the comparator kept its last decision at +-10 mV. Inverter buffers now sit
    between them and a NOR latch.
 
-Regeneration stalls near mid-rail at ss_cold
-   The NMOS and PMOS thresholds together come close to vdd at ss_cold, so a 1 mV decision
-   takes 1.17 ns. This is within the logic's wait, and is not fixed.
+Regeneration slow near mid-rail at ss_cold
+   The NMOS and PMOS thresholds together come close to vdd at ss_cold. At the metastable point
+   xn and xp sit at 0.53 V with 5.6 uA in each latch device, a time constant of about 105 ps,
+   and the latch's own overlap capacitance dominates the node. Sweeps of the latch, the tail,
+   the buffers and the precharge moved the 1 mV decision by less than 5 %. It takes 0.91 ns
+   (strongarm bench, ss_cold), within the 1.3 ns the bench allows and the logic's wait, and is
+   not changed further.
+
+Sampler repeated its last decision at 1 mV
+   At ss_hot two of the four 1 mV decisions came out at full swing with the previous
+   decision's sign, which the first-stage records called unfinished. When the clock falls,
+   the node of the last decision that sits at 0 V rises, and through the cross-coupled pair's
+   overlap capacitance it pushes the other node about 0.1 V above vdd. The 1 um precharge
+   devices left 1.5 mV of the last decision at the next edge (0.7 mV at ss_cold, 0.06 mV at
+   tt). A 1 um PMOS between xn and xp, on during reset, leaves about 2 uV and adds about 1 fF
+   to each node. The bench now counts no wrong decision at any corner.
 
 Halt path too slow
    The first halt went through a flop, the run flop's clear and the run driver in series, 349
@@ -191,8 +228,11 @@ Delay table left from the first stage design
    regenerated.
 
 Prescaler bench used the old ring periods
-   The prescaler bench converted d to LSB with the ring periods of the first ring. It now uses
-   the ring bench's periods (302, 332, 354 and 285 ps).
+   The prescaler bench converted d to LSB with the ring periods of the first ring, and then
+   with the ring bench's periods of the CI corners, picked by supply and temperature. At the
+   range crossings that gave 285 ps where the ring runs at 311 to 317 ps, and d read 8.55 and
+   8.74 LSB against 7.2 to 7.9 LSB with the right period (make crossings). The bench now runs
+   its own ring first and clocks the prescalers at that period.
 
 LSB measured over part of the shot
    The span bench first took the LSB from 50 periods late in the 21 ns shot, while the codes

@@ -123,3 +123,66 @@ results table names.
      - The shots bench starts from a 1 us supply ramp and releases rst_n 2 us after it; its
        four codes are within 0.47 LSB.
      - met at tt
+   * - 14
+     - At 1.08 V the ring tails sit at 0.19 to 0.26 V (ss_cold) with vbn at 0.66 V and leave
+       saturation at every crossing, so lsb_supply reads 6.3 % at ss_cold and 9.5 % at ss_hot.
+     - serious
+     - Every tail unit is 6/0.5 um per 50 uA, the replica's reference tail sits under a copy
+       of its input device so both currents follow the supply alike, and the swing rises about
+       3 % over the supply range.
+     - ring bench (project row tail_margin, the lowest tail node less 2 ID/gm from the gm/ID
+       table); ring_supply at every corner.
+     - STATUS14
+   * - 15
+     - The closer's tail falls to 0.157 V and the latch tails carry 74 % of their current at
+       ss_cold.
+     - serious
+     - The closer's run device is 32 um with a small runb side; the latch clock pair is 6 um
+       and the clock driver's level drop is 25 mV.
+     - ring bench (tail_margin includes the closer); prescaler bench prints the latch tail;
+       make crossings.
+     - STATUS15
+   * - 16
+     - The ring period depends on the prescalers' states at start (0.23 %), so codes from a
+       quarter-LSB stop sweep are not monotonic.
+     - serious
+     - The ring's tails take vbn straight from the pin diode, and the blocks that switch with
+       the prescaler states take a filtered copy of their own.
+     - period bench (project rows period_shot_difference and period_start_states); make
+       sweep_stop.
+     - STATUS16
+   * - 17
+     - The period drifts 0.15 % over the first 60 ns of a shot, so long shots read several LSB
+       off.
+     - serious
+     - A 3.4 fF capacitor from run to vbn returns the charge that the tails' drains pull from
+       vbn when the ring starts.
+     - period bench, 210 ns shot (project row period_drift).
+     - STATUS17
+   * - 18
+     - A stop within about 0.25 ns of start is lost and the next shot reads wrong.
+     - serious
+     - STATUS18FIX
+     - close_stop bench at tt and ss_hot (project row).
+     - STATUS18
+   * - 19
+     - A fixed CMOS halt delay against a window that follows rppd spreads about 11 LSB over the
+       passive crossings, against a 6 LSB window.
+     - serious
+     - STATUS19FIX
+     - halt bench at every corner and at the passive crossings.
+     - STATUS19
+   * - 20
+     - Two of four 1 mV decisions are unfinished at ss_hot.
+     - minor
+     - A reset device equalises the regenerative nodes, which removed the memory of the last
+       decision that overturned 1 mV inputs at ss_hot.
+     - strongarm bench at every corner (project row sampler_resolution).
+     - STATUS20
+   * - 21
+     - The extracted ring's routing has about 7 fF a phase of room at ss_hot, and a straight
+       ring needs twice that.
+     - serious
+     - The ring is folded into two rows of three with equal 17 um phase routes.
+     - Extracted ring at every corner (lsb, lsb_supply); ring configuration's wiring_fF.
+     - STATUS21

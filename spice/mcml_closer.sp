@@ -10,7 +10,7 @@ XMtail tail vbn vss vss sg13_lv_nmos w=72u l=0.5u ng=12
 XMrun upper run tail vss sg13_lv_nmos w=32u l=0.13u ng=16
 XMrunb outn runb tail vss sg13_lv_nmos w=6u l=0.13u ng=3
 
-* Balance the run device's drain on outn with an off copy on outp, so both closer outputs
+* Balance the runb device's drain on outn with an off copy on outp, so both closer outputs
 * carry the same junction capacitance.
 XMbal outp vss tail vss sg13_lv_nmos w=6u l=0.13u ng=3
 

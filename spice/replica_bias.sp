@@ -28,12 +28,13 @@ XRload vdd rep vss rppd w=0.5u l=20.79u
 
 * Five-transistor OTA, NMOS input, PMOS mirror on the replica side. Its balance point and the
 * load gate both sit a fixed drop below vdd, so the systematic offset does not move with the
-* supply. The mirror is sized to put that drop near the loads' own.
+* supply. The mirror is 6 um wide, so its diode leaves the pair about 0.2 V of Vds at ss_hot,
+* where a 4 um mirror pushed the pair to the edge of triode and the loop gain fell to 10 dB.
 XMotail otail vbn vss vss sg13_lv_nmos w=6u l=0.5u
 XMoa mirror rep otail vss sg13_lv_nmos w=4u l=1u
 XMob vbp vref otail vss sg13_lv_nmos w=4u l=1u
-XMmd mirror mirror vdd vdd sg13_lv_pmos w=4u l=1u
-XMmo vbp mirror vdd vdd sg13_lv_pmos w=4u l=1u
+XMmd mirror mirror vdd vdd sg13_lv_pmos w=6u l=1u
+XMmo vbp mirror vdd vdd sg13_lv_pmos w=6u l=1u
 
 * dominant pole on vbp, decoupled to vdd to follow supply steps
 XCc vdd vbp cap_cmim w=30u l=30u

@@ -4,10 +4,21 @@
 * bias
 Xbias ibias vbn vbp vbp vdda vss replica_bias
 
-* Give the blocks that switch with the prescaler states their own filtered tail bias, so their
-* kicks never reach the ring's tails and the period does not depend on the states at start.
-Xrvbna vbn vbna vss rppd w=0.5u l=20u
+* Give the blocks that switch with the prescaler states a tail bias of their own, copied
+* through a PMOS mirror into its own diode and filtered. Their kicks then never reach the ring's
+* tails, which a plain filter from vbn let through over tens of ns.
+XMauxc auxp vbn vss vss sg13_lv_nmos w=6u l=0.5u
+XMauxp auxp auxp vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2
+XMauxq auxd auxp vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2
+XMauxd auxd auxd vss vss sg13_lv_nmos w=6u l=0.5u
+Xrvbna auxd vbna vss rppd w=0.5u l=20u
 Xcvbna vbna vss cap_cmim w=20u l=20u
+
+* Cancel the ring's start kick on vbn with the run edge. The ring tails' drains fall when the
+* ring starts and pull vbn down through their overlap capacitance, and the pin diode takes tens
+* of ns to restore it, so the period drifts 0.15 to 0.4 % over a shot. This capacitor puts the
+* same charge back at the same moment.
+Xckick run vbn cap_cmim w=1.45u l=1.45u
 
 * ring and its phase loads
 Xring run runb p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 vbn vbp vdda vss ring

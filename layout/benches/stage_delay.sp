@@ -26,11 +26,11 @@ Xsd dp dn clk sd sdb vdd 0 strongarm
 Xso op on clk so sob vdd 0 strongarm
 Xsn np nn clk sn snb vdd 0 strongarm
 
-* route between two cells of the folded ring, about 17 um of Metal2 and Metal3 each way
-Xwdp dp 0 cparasitic c=1.3f
-Xwdn dn 0 cparasitic c=1.3f
-Xwop op 0 cparasitic c=1.3f
-Xwon on 0 cparasitic c=1.3f
+* route between two cells of the folded ring, about 22 um of Metal2 and Metal3 each way
+Xwdp dp 0 cparasitic c=1.6f
+Xwdn dn 0 cparasitic c=1.6f
+Xwop op 0 cparasitic c=1.6f
+Xwon on 0 cparasitic c=1.6f
 
 .option method=gear reltol=1e-4
 .control
