@@ -57,12 +57,12 @@ CROSSING_BENCHES := ring ring_supply replica_loop startup prescaler mcml2cmos st
 
 .PHONY: crossings sweep_stop
 
-crossings:
+crossings: layout
 	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out build/crossings/signoff
 	$(PYTHON) benches/crossings/summary.py $(CROSSINGS) build/crossings/signoff/spec --out build/crossings/summary.md
 
 # whole converter, stop swept over one ring period at tt and ss_hot, outside CI
-sweep_stop: cosim
+sweep_stop: cosim layout
 	-signoff sim benches/crossings/sweep_stop.toml sweep_stop -j 2 --out build/sweep_stop
 	@for log in build/sweep_stop/spec/sweep_stop/*/post.log; do echo "$$log"; cat "$$log"; done
 	$(PYTHON) tools/bench_times.py build/sweep_stop/spec

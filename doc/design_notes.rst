@@ -67,10 +67,44 @@ Tails left saturation at 1.08 V
 
 Closer tail below its knee at ss_hot
    With tails of 72/0.5 um the closer's tail node fell to 0.182 V at ss_hot against a
-   2 ID/gm of 0.218 V, because the run switch (12 um) drops about 60 mV in series. The run
-   pair is now 30 um and an off copy on outp balances its drain capacitance, which leaves
-   3 mV of margin at ss_hot (ring bench, tail_margin). The margin is thin, and the figure
-   uses 2 ID/gm, which overstates the knee in moderate inversion.
+   2 ID/gm of 0.218 V, because the run switch (12 um) drops about 60 mV in series. A 30 um
+   run pair with a balancing off device on outp fixed the tail but put 30 um of drain on each
+   closer output, and the extracted closer then took 37 to 43 ps against a stage's 28 to 34
+   ps (closer_delay bench), a fine bin 0.3 LSB wide. Only the run side carries the ring's
+   current, so it is now 32 um, while the runb side, which only holds the idle state, and
+   the balancing device are 6 um. The closer is now 1.10 to 1.12 times a stage's delay, and
+   the tail keeps 4 mV over its 2 ID/gm at ss_hot (ring bench, tail_margin). The margin is
+   thin, and the figure uses 2 ID/gm, which overstates the knee in moderate inversion.
+
+Period drifted after start
+   The ring tails' drains fall when the ring starts and pull vbn down by about 2 mV through
+   their overlap capacitance. The pin diode restores it over 10 to 20 ns, and the period fell
+   0.3 % over the first 60 ns (period bench at tt, and scratch runs of the ring alone). The
+   error that the period integrates is that charge over the diode's gm, whatever the
+   decoupling. An eight-unit diode fed by a PMOS mirror held the drift near 0.03 %, but the
+   mirror's output conductance let the ring current follow the supply, and lsb_supply rose to
+   4 to 6.7 %. A cascoded copy with long PMOS devices still gave 7.2 % at ss_cold, so both were
+   dropped. A 3.4 fF capacitor from run to vbn now returns the charge at the moment the ring
+   starts, and a 60 ns shot of the ring alone drifts under 0.04 % at all four corners.
+
+Prescaler blocks kicked the ring's bias
+   In the whole converter the drift stayed at 0.18 % and shots from different prescaler
+   states differed by 0.07 % (period bench at tt), because the prescaler blocks' filtered
+   bias hung on vbn through 10 kohm, and their kicks after start reached the ring over tens of
+   ns. Their bias is now copied through a PMOS mirror into a diode of its own, and a 60 ns
+   shot drifts 0.006 % (scratch period run at tt).
+
+Replica error at ss_hot
+   With a 4 um PMOS mirror the replica OTA's diode took 0.76 V at ss_hot, which left the
+   input pair 0.13 to 0.17 V of Vds, at the edge of triode. The loop gain fell to 10 dB and
+   the replica swing missed its target by 3.8 % (replica_swing row of the replica bias,
+   schematic). The mirror is now 6 um wide, which gives under 1 % at every corner. The same
+   offset gave 7 % in the startup row at ff and 85 C with 1.08 V (make crossings).
+
+Fine DNL bench stretched the ring
+   The fine_dnl bench ran its whole 106 ns with a 20 ps step limit, and the ring's period came
+   out 364.8 ps against 349.7 ps with 0.5 ps steps at ss_hot. The crossings now come from a
+   first run of 2.5 ns with 0.25 ps steps, and only the sampler ramps use the long run.
 
 Prescaler, clock driver and converters
 --------------------------------------
@@ -105,6 +139,34 @@ Converter duty cycle at ff_cold
 Prescaler delay is longer than planned
    The delay d from the stage-3 crossing to a state change is 6.7 to 8.0 LSB, not 2 to 4.
    It stays within a 2 LSB window over the corners, so the logic's fixed value D is 7.
+
+Layout
+------
+
+Stage wiring far above the floorplan estimate
+   The first extracted stage took 35.6 ps against 28.0 ps on the schematic at ss_hot
+   (stage_delay bench), about 10 fF more per output. Interleaved load tracks ran side by side
+   and coupled 1.55 fF with Miller doubling, tracks ran the whole row, and the drain-to-source
+   Metal1 strips coupled about 2 fF. The loads are now mirrored halves, the output tracks are
+   only as long as they need to be, and the pair keeps 0.5 um more than the rules from the
+   load row and the vbn bar (33.7 ps).
+
+Closer outputs unequal
+   The run gate's riser crossed the outn track, and outn carried 7.25 fF against 6.94 fF on
+   outp. The riser now leaves on the centre line between the output tracks (7.21 fF against
+   7.03 fF).
+
+Closer bench read the delay ratio low
+   The stage after the closer in the closer_delay bench had no load, so its fast output put
+   its input pair's Miller charge onto the stage before it, and the ratio read 1.08 against
+   1.11 in the extracted ring at ss_hot. That stage is now loaded like a ring phase.
+
+Open nets and small shapes in the first drawings
+   The closer's upper net was open because a drain track stopped short of its riser, the
+   load halves' vbp bar was split, lone via pads were under the minimum area, a 1.335 um load
+   finger put a track off the grid, and the replica's OTA row sat more than 20 um from its
+   only substrate tie (LU.b). Each was found by the block's LVS or DRC and mended in the
+   script.
 
 Samplers and start and stop
 ---------------------------

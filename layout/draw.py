@@ -20,7 +20,7 @@ STAGE = {
 }
 CLOSER = {
     "Mtail": ("nmos", 72, 0.5, 12),
-    "Mrun": ("nmos", 32, 0.13, 16),
+    "Mrun": ("nmos", 44, 0.13, 22),
     "Mrunb": ("nmos", 6, 0.13, 3),
     "Mbal": ("nmos", 6, 0.13, 3),
     "Mfbp": ("nmos", 10, 0.13, 5),

@@ -4,10 +4,10 @@
 XMtail tail vbn vss vss sg13_lv_nmos w=72u l=0.5u ng=12
 
 * Run switch pair on full-swing CMOS gates. The run side carries the ring's current in
-* triode at 20 uA/um, and its drop of about 20 mV keeps the tail node above the tail's
+* triode at 14 uA/um, and its drop of about 15 mV keeps the tail node above the tail's
 * 2 ID/gm at ss_hot. The runb side only holds the idle state, so it is small to keep its
 * drain off the closer's output.
-XMrun upper run tail vss sg13_lv_nmos w=32u l=0.13u ng=16
+XMrun upper run tail vss sg13_lv_nmos w=44u l=0.13u ng=22
 XMrunb outn runb tail vss sg13_lv_nmos w=6u l=0.13u ng=3
 
 * Balance the runb device's drain on outn with an off copy on outp, so both closer outputs
