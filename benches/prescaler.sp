@@ -4,39 +4,16 @@ bodring prescaler chain
 * clock period, set in the control block from the ring below
 .param period = 300p
 .param edge = 45p
-.param ring_on = 1
 
 * supplies, one per block for its current
-Vdd vdd 0 {vdd}
 Vtap vdd vdd_tap 0
 Vdrv vdd vdd_drv 0
 Vps vdd vdd_ps 0
 Vconv vdd vdd_conv 0
 
-* bias
-Ibias vdd ibias 50u
-Xbias ibias vbn vbp vbp vdd 0 replica_bias
-
 * ring with its phase loads, started first to give the corner's period
 .include spice/ring.sp
-Vrun runs 0 pwl(0 0 0.3n 0 0.33n {ring_on*vdd})
-Vrunb runbs 0 pwl(0 {vdd} 0.3n {vdd} 0.33n {vdd-ring_on*vdd})
-Rrun runs run 50
-Rrunb runbs runb 50
-Xring run runb p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 vbn vbp vdd 0 ring
-Xr0 p0 n0 r0p r0n vbn vbp vdd 0 tap_buffer
-Xr1 p1 n1 r1p r1n vbn vbp vdd 0 tap_buffer
-Xr2 p2 n2 r2p r2n vbn vbp vdd 0 tap_buffer
-Xr3 p3 n3 r3p r3n vbn vbp vdd 0 tap_buffer
-Xr4 p4 n4 r4p r4n vbn vbp vdd 0 tap_buffer
-Xr5 p5 n5 r5p r5n vbn vbp vdd 0 tap_buffer
-Vrclk rclk 0 0
-Xq0 p0 n0 rclk q0 qb0 vdd 0 strongarm
-Xq1 p1 n1 rclk q1 qb1 vdd 0 strongarm
-Xq2 p2 n2 rclk q2 qb2 vdd 0 strongarm
-Xq3 p3 n3 rclk q3 qb3 vdd 0 strongarm
-Xq4 p4 n4 rclk q4 qb4 vdd 0 strongarm
-Xq5 p5 n5 rclk q5 qb5 vdd 0 strongarm
+.include benches/ring_fixture.inc
 
 * stage-3-like phase through 50 ohm
 Vsrcp srcp 0 PULSE({vdd-0.4} {vdd} 100p {edge} {edge} {period/2-edge} {period})
@@ -110,7 +87,7 @@ save i(vtap) i(vdrv) i(vps) i(vconv)
 
 * Measure the ring period, then clock the prescalers at it with the ring idle.
 save v(p3) v(n3)
-tran 0.5p 5n
+tran 0.5p 7n
 let d3 = v(p3) - v(n3)
 meas tran ring_first when d3=0 rise=3
 meas tran ring_last when d3=0 rise=13

@@ -2,34 +2,9 @@ bodring ring period, extracted ring
 .include spice/replica_bias.sp
 .include spice/tap_buffer.sp
 .include spice/strongarm.sp
-* supplies and bias
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 50u
-Xbias ibias vbn vbp vbp vdd 0 replica_bias
-
-* run edge from a 50 ohm source
-Vrun runs 0 pwl(0 0 0.3n 0 0.33n {vdd})
-Vrunb runbs 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0)
-Rrun runs run 50
-Rrunb runbs runb 50
 
 .include spice/ring.sp
-Xring run runb p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 vbn vbp vdd 0 ring
-
-* phase loads, one tap buffer and one sampler each
-Xt0 p0 n0 t0p t0n vbn vbp vdd 0 tap_buffer
-Xt1 p1 n1 t1p t1n vbn vbp vdd 0 tap_buffer
-Xt2 p2 n2 t2p t2n vbn vbp vdd 0 tap_buffer
-Xt3 p3 n3 t3p t3n vbn vbp vdd 0 tap_buffer
-Xt4 p4 n4 t4p t4n vbn vbp vdd 0 tap_buffer
-Xt5 p5 n5 t5p t5n vbn vbp vdd 0 tap_buffer
-Vclk clk 0 0
-Xa0 p0 n0 clk q0 qb0 vdd 0 strongarm
-Xa1 p1 n1 clk q1 qb1 vdd 0 strongarm
-Xa2 p2 n2 clk q2 qb2 vdd 0 strongarm
-Xa3 p3 n3 clk q3 qb3 vdd 0 strongarm
-Xa4 p4 n4 clk q4 qb4 vdd 0 strongarm
-Xa5 p5 n5 clk q5 qb5 vdd 0 strongarm
+.include benches/ring_fixture.inc
 
 .option method=gear reltol=1e-4
 .control
