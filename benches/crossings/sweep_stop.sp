@@ -4,7 +4,7 @@ bodring stop swept over one ring period
 .include spice/prescaler.sp
 .include benches/converter.inc
 
-* 52 shots of 2 ns plus 7 ps per shot, so the stop moves 357 ps in all. The sweep_period row
+* 60 shots of 2 ns plus 7 ps per shot, so the stop moves 413 ps in all. The sweep_period row
 * checks that this still covers one ring period.
 .param first = 40n
 .param spacing = 75n
@@ -37,9 +37,9 @@ save v(valid) v(overflow) v(xcore.p3) v(xcore.n3) v(code0) v(code1) v(code2) v(c
 + v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14)
 + v(code15) v(code16) v(code17)
 
-* End before the 53rd start at 3.94 us. The step limit is the 100 ps print step, because the
+* End before the 61st start at 4.54 us. The step limit is the 100 ps print step, because the
 * converter idles for 73 of every 75 ns and the ring's own edges set the step while it runs.
-tran 100p 3.93u
+tran 100p 4.53u
 echo "sweep_stop bench: transient done"
 
 * ring period over three cycles of the first shot
