@@ -16,21 +16,21 @@ Vrst rst_source 0 pwl(0 0 10n 0 10.03n {vdd})
 Rrst rst_source rst_n 50
 
 * A long shot, then two short ones. Each starts from the prescaler states that the one before
-* left, and the short shots still hold 52 periods at the slow corners.
+* left, and the short shots of 24 ns still hold 60 periods at the slow corners.
 Vstart start_source 0 pwl(0 0 40n 0 40.03n {vdd} 45n {vdd} 45.03n 0
 + 330n 0 330.03n {vdd} 335n {vdd} 335.03n 0
 + 430n 0 430.03n {vdd} 435n {vdd} 435.03n 0)
 Rstart start_source start 50
 Vstop stop_source 0 pwl(0 0 250n 0 250.03n {vdd} 255n {vdd} 255.03n 0
-+ 349n 0 349.03n {vdd} 354n {vdd} 354.03n 0
-+ 451n 0 451.03n {vdd} 456n {vdd} 456.03n 0)
++ 354n 0 354.03n {vdd} 359n {vdd} 359.03n 0
++ 454n 0 454.03n {vdd} 459n {vdd} 459.03n 0)
 Rstop stop_source stop 50
 
 .control
 set wr_vecnames
 set wr_singlescale
 save v(xcore.p3) v(xcore.n3) v(s_live0) v(s_live1) v(s_live2) v(s_live3) v(valid)
-tran 10p 490n
+tran 10p 500n
 wrdata period.txt v(xcore.p3) v(xcore.n3) v(s_live0) v(s_live1) v(s_live2) v(s_live3) v(valid)
 .endc
 .end

@@ -301,6 +301,83 @@ LSB measured over part of the shot
    average over the whole shot. It now uses 50 periods from the second crossing on, which
    fit in the 21 ns shot at ss_hot.
 
+Range crossings
+---------------
+
+``make crossings`` ran each block's shortest bench at six crossings of the specification's
+ranges, with the drawn ring and replica bias extracted. The run took an hour while the working
+tree moved from commit ``64c764d`` to ``104e228``, so its first benches saw the closer's run
+device at 32 um and its later ones at 44 um with the shared ring fixture. Every row was met
+except one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss, 1.32 V, -40 C
+     - ff, 1.08 V, 85 C
+     - ss, bcs passives
+     - ff, wcs passives
+     - tt, 1.08 V
+     - tt, 1.32 V
+   * - lsb (ps)
+     - 35
+     - 31.48
+     - 28.79
+     - 29.41
+     - 30.93
+     - 30.51
+     - 29.86
+   * - lsb_supply (%)
+     - 4
+     -
+     - 1.16
+     - 3.31
+     - 2.13
+     -
+     -
+   * - phase_margin (deg)
+     - 55
+     - 85.1
+     - 94.4
+     - 104.8
+     - 82.5
+     - 91.8
+     - 87.2
+   * - startup (%)
+     - 5
+     - 0.73
+     - 1.15
+     - 2.65
+     - 0.19
+     - 0.46
+     - 0.09
+   * - prescaler_delay (LSB)
+     - 5.5 to 8.5
+     - 7.49
+     - 6.39
+     - 6.61
+     - 7.71
+     - 7.10
+     - 7.23
+   * - halt_runts
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+
+The prescaler counts, converter duty cycle (52.5 to 54.5 %), sampler resolution, start and
+stop events and halt crossings (3) were met at all six. The closer runt at ss transistors with
+bcs passives is the fixed CMOS halt delay against a ring that the passives make fast, which the
+open item halt_window covers. The first run of the crossings, on the first-stage circuit, had
+missed startup at ff, 85 C and 1.08 V (6.98 %, the replica OTA's offset that the 6 um mirror
+removed), lsb_supply at ss with bcs passives (5.31 %) and prescaler_delay at two crossings
+(the bench's fixed periods).
+
 Headroom at ss_cold
 -------------------
 

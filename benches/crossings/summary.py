@@ -119,7 +119,8 @@ def main():
     print(f"summary: reading {args.spec}")
     text, gaps = summary(args.config, args.spec)
     heading = ("# Range crossings\n\nEach block's shortest bench at the crossings of the specification's "
-               "ranges, run by `signoff sim` on the schematic. The status is signoff's own.\n\n")
+               "ranges, run by `signoff sim` with the drawn ring and replica bias extracted and the "
+               "other blocks as schematics. The status is signoff's own.\n\n")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(heading + text)
     print(text, end="")
