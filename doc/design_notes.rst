@@ -378,6 +378,15 @@ missed startup at ff, 85 C and 1.08 V (6.98 %, the replica OTA's offset that the
 removed), lsb_supply at ss with bcs passives (5.31 %) and prescaler_delay at two crossings
 (the bench's fixed periods).
 
+Stop swept over one period
+--------------------------
+
+``make sweep_stop`` ran the whole converter with 60 shots of 2 ns plus 7 ps per shot (413 ps in
+all) at tt and ss_hot, on the circuit and benches of commit ``5a8ee8e``. The codes rose
+monotonically in steps of 0 or 1 LSB at both corners (tt: 64 to 78 over 13.8 LSB of stop, LSB
+29.94 ps; ss_hot: 59 to 72 over 12.5 LSB, LSB 32.99 ps). The first-stage circuit had fallen by
+1 LSB five times in one period. The two runs took 101 CPU minutes.
+
 Headroom at ss_cold
 -------------------
 

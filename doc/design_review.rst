@@ -132,7 +132,7 @@ results table names.
        3 % over the supply range.
      - ring bench (project row tail_margin, the lowest tail node less 2 ID/gm from the gm/ID
        table); ring_supply at every corner.
-     - STATUS14
+     - met: lsb_supply CI14 and tail margin CI14M on the extracted ring
    * - 15
      - The closer's tail falls to 0.157 V and the latch tails carry 74 % of their current at
        ss_cold.
@@ -141,7 +141,7 @@ results table names.
        and the clock driver's level drop is 25 mV.
      - ring bench (tail_margin includes the closer); prescaler bench prints the latch tail;
        make crossings.
-     - STATUS15
+     - met in the ring bench (closer tail included) and the prescaler bench; the closer's margin at ss_hot is thin
    * - 16
      - The ring period depends on the prescalers' states at start (0.23 %), so codes from a
        quarter-LSB stop sweep are not monotonic.
@@ -150,7 +150,7 @@ results table names.
        the prescaler states take a filtered copy of their own.
      - period bench (project rows period_shot_difference and period_start_states); make
        sweep_stop.
-     - STATUS16
+     - open: shots after a shot run slow against the first (0.043 % at tt, 0.28 % at ss_cold); the prescaler state itself moves the period 0.001 %
    * - 17
      - The period drifts 0.15 % over the first 60 ns of a shot, so long shots read several LSB
        off.
@@ -158,31 +158,31 @@ results table names.
      - A 3.4 fF capacitor from run to vbn returns the charge that the tails' drains pull from
        vbn when the ring starts.
      - period bench, 210 ns shot (project row period_drift).
-     - STATUS17
+     - met: drift CI17
    * - 18
      - A stop within about 0.25 ns of start is lost and the next shot reads wrong.
      - serious
-     - STATUS18FIX
+     - Planned: enable the stop flop from the start event itself, so that no stop can come before its own enable.
      - close_stop bench at tt and ss_hot (project row).
-     - STATUS18
+     - open: the fix and its close_stop bench are not in the converter yet
    * - 19
      - A fixed CMOS halt delay against a window that follows rppd spreads about 11 LSB over the
        passive crossings, against a 6 LSB window.
      - serious
-     - STATUS19FIX
+     - Planned: retime the halt in an MCML latch clocked from a ring tap, so that run falls at a fixed phase in LSB.
      - halt bench at every corner and at the passive crossings.
-     - STATUS19
+     - open: the halt is still the CMOS path; make crossings found 1 closer runt at ss transistors with bcs passives
    * - 20
      - Two of four 1 mV decisions are unfinished at ss_hot.
      - minor
      - A reset device equalises the regenerative nodes, which removed the memory of the last
        decision that overturned 1 mV inputs at ss_hot.
      - strongarm bench at every corner (project row sampler_resolution).
-     - STATUS20
+     - met: no wrong decision at any corner
    * - 21
      - The extracted ring's routing has about 7 fF a phase of room at ss_hot, and a straight
        ring needs twice that.
      - serious
      - The ring is folded into two rows of three with equal 17 um phase routes.
      - Extracted ring at every corner (lsb, lsb_supply); ring configuration's wiring_fF.
-     - STATUS21
+     - met: extracted LSB CI21 at ss_hot, within 35 ps; ring wiring 290 fF against a 320 fF goal

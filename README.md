@@ -33,6 +33,19 @@ ngspice's d_cosim.
                                                                                        └─► code[17:0], valid, overflow, ready
 ```
 
+## Drawn core
+
+The ring is folded into two rows of three cells: the closer, stage 1 and stage 2 run left to
+right on top, and stages 3 to 5 run right to left below, with the closer above stage 5. Every
+phase net leaves one cell on Metal2, jogs once on Metal3 and enters the next, and the two
+phases that cross between the rows go round the ring's outer end, so every phase route is
+22.5 um long. Each cell has a full-width tail row, the interdigitated input pair with dummies,
+and mirrored load halves between their rppd resistors. The replica bias has a common-centroid
+OTA pair and mirror, the kit's MIM capacitors and its rppd resistors, with the 300 um tracking
+resistor folded in 15 segments.
+
+![ring](doc/layout/ring.png)
+
 ## Results
 
 The table holds every row of the specification, then the rows that the project adds for its
