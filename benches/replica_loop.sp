@@ -4,9 +4,11 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
 Xbias ibias vbn vbp vsense vdd 0 replica_bias
 
-* loop broken at the replica load gate, closed for DC
-Lbreak vbp vsense 1k
-Cinject vsense inject 1
+* Break the loop at the replica load gate and close it for DC. A 1 kH and 1 F break left the
+* AC solution of the extracted ring and replica ill-conditioned above 300 kHz, and 100 H with
+* 10 mF reads the same DC gain at 1 kHz within 0.02 dB.
+Lbreak vbp vsense 100
+Cinject vsense inject 10m
 Vinject inject 0 dc 0 ac 1
 
 * every vbp load of the converter: ring, taps, drivers, prescalers

@@ -101,6 +101,14 @@ Replica error at ss_hot
    schematic). The mirror is now 6 um wide, which gives under 1 % at every corner. The same
    offset gave 7 % in the startup row at ff and 85 C with 1.08 V (make crossings).
 
+Loop gain of the extracted bias read as noise
+   With the ring and the replica bias extracted, the replica_loop bench's 1 kH and 1 F loop
+   break left the AC solution ill-conditioned above 300 kHz. The loop gain jumped between
+   0 and 28 dB from point to point, and the margin read 0 deg at ss_cold and -235 deg at
+   ff_cold in the clean-clone CI run of commit 591ecb3, while the schematic gave 86 to
+   91 deg. A 100 H and 10 mF break gives a smooth curve with the same DC gain, and 85 to
+   96 deg at the four corners.
+
 Fine DNL bench stretched the ring
    The fine_dnl bench ran its whole 106 ns with a 20 ps step limit, and the ring's period came
    out 364.8 ps against 349.7 ps with 0.5 ps steps at ss_hot. The crossings now come from a
