@@ -398,30 +398,38 @@ monotonically in steps of 0 or 1 LSB at both corners (tt: 64 to 78 over 13.8 LSB
 Headroom at ss_cold
 -------------------
 
-The block runs at ss, 1.08 V and -40 C give these levels (ring bench with probes added, and the
-prescaler bench for the latch).
+The benches at ss, 1.08 V and -40 C give these levels in the clean-clone CI run of commit
+``591ecb3`` (ring bench on the extracted ring, prescaler bench for the latch). The first-stage
+levels are beside them.
 
 .. list-table::
    :header-rows: 1
 
    * - node
      - level at ss_cold
+     - first stage
      - note
    * - vbp, replica OTA output
+     - 0.33 V
      - 0.32 V
-     - NMOS-input OTA with a PMOS mirror; the OTA tail drain is at 0.15 V
+     - NMOS-input OTA with a 6 um PMOS mirror
+   * - vbn, tail bias
+     - 0.49 V
+     - 0.66 V
+     - tail unit 6/0.5 um per 50 uA, 2 ID/gm 0.16 V
    * - ring stage tail drain, lowest while running
+     - 0.206 V
      - 0.20 V
-     - tail 24/1 um at 600 uA, below its 2 ID/gm of about 0.33 V, so in triode at the low point
-   * - closer tail drain and upper pair sources, lowest
-     - 0.16 V and 0.21 V
-     - the run switch pair adds about 50 mV; the closer's tail current sags at ss_cold
-   * - replica output against its reference
-     - 0.646 V against 0.648 V
-     - 2 mV of error
+     - 43 mV over the tail's 2 ID/gm
+   * - closer tail drain, lowest
+     - 0.200 V
+     - 0.16 V
+     - run device 44 um in series
    * - latch tail drain
+     - 0.207 V
      - 0.155 V
-     - in triode, 74 % of the latch current
+     - clock pair 6 um, clock levels 25 mV below the supply at the top
    * - latch clock pair sources
      - 0.29 V (track), 0.26 V (hold)
-     - about 0.13 V across the conducting clock device
+     - 0.29 V, 0.26 V
+     -

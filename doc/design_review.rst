@@ -5,9 +5,10 @@ The architecture was reviewed before any circuit was drawn, by reading and hand 
 against the specification. A second reading of the same plan added cases 12 and 13. The table
 keeps each failing case, its severity, the fix taken and the test or run that covers it. A
 status of *open* means the covering run exists but does not yet pass at every corner, and
-*not run* means the part it needs is a later stage's. The statuses and their figures come from
-the clean-clone ``.ci/run`` of commit ``fa30f7f`` on 2026-12-22, the run that the README's
-results table names.
+*not run* means the part it needs is a later stage's. A review of the landed first stage added
+cases 14 to 21. The statuses and their figures come from the runs that the README's results
+table names: the clean-clone ``.ci/run`` of commit ``591ecb3`` on 2026-12-22 and the
+``signoff sim`` runs named there.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +78,7 @@ results table names.
      - Size the samplers for offset (1 um2), keep the ring pair at 1.3 um2, then set the
        current. Crossing slopes of about 9 V/ns make an offset cost about 0.005 LSB per mV.
      - fine_dnl over the 20-sample mismatch run.
-     - met, worst bin 0.26 LSB
+     - met, worst bin 0.25 LSB
    * - 8
      - The model takes schematic block delays but is compared with an extracted ring.
      - serious
@@ -90,13 +91,15 @@ results table names.
      - serious
      - Measure every bench's CPU time and keep the table in the README.
      - README CPU table, from the CI log.
-     - met
+     - open: the extracted ring slows every bench that includes it two to three times, and the
+       CI run takes over an hour (README)
    * - 10
      - The corner stack brings the slow-corner LSB close to the 25 ps stretch target.
      - minor
      - Print the stretch row as unmet with its figure if it is missed.
      - ring bench at ss_cold and ss_hot.
-     - unmet: 27.6 ps at ss_cold and 29.5 ps at ss_hot, printed as a stretch row
+     - unmet: 32.4 ps at ss_cold and 33.3 ps at ss_hot on the extracted ring, printed as a
+       stretch row
    * - 11
      - The 12-bit ripple settles in 4.7 ns at the slow corner.
      - minor
@@ -132,7 +135,7 @@ results table names.
        3 % over the supply range.
      - ring bench (project row tail_margin, the lowest tail node less 2 ID/gm from the gm/ID
        table); ring_supply at every corner.
-     - met: lsb_supply CI14 and tail margin CI14M on the extracted ring
+     - met: lsb_supply 2.60 % worst (ss_cold) and tail margin 6.3 mV at ss_hot on the extracted ring
    * - 15
      - The closer's tail falls to 0.157 V and the latch tails carry 74 % of their current at
        ss_cold.
@@ -158,7 +161,7 @@ results table names.
      - A 3.4 fF capacitor from run to vbn returns the charge that the tails' drains pull from
        vbn when the ring starts.
      - period bench, 210 ns shot (project row period_drift).
-     - met: drift CI17
+     - met: drift 0.004 to 0.007 % at tt, ss_cold and ff_cold
    * - 18
      - A stop within about 0.25 ns of start is lost and the next shot reads wrong.
      - serious
@@ -185,4 +188,4 @@ results table names.
      - serious
      - The ring is folded into two rows of three with equal 17 um phase routes.
      - Extracted ring at every corner (lsb, lsb_supply); ring configuration's wiring_fF.
-     - met: extracted LSB CI21 at ss_hot, within 35 ps; ring wiring 290 fF against a 320 fF goal
+     - met: extracted LSB 33.25 ps at ss_hot, within 35 ps; ring wiring 290 fF against a 320 fF goal

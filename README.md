@@ -49,45 +49,65 @@ resistor folded in 15 segments.
 ## Results
 
 The table holds every row of the specification, then the rows that the project adds for its
-own blocks. Every figure comes from one run: `.ci/run` on a clean clone of commit `fa30f7f`,
-2026-12-22, which ended SIGNOFF OPEN. The worst value over the listed corners is given, with the
-range where there are several. *schematic* means the transistor schematic with estimated wire
-loads. Nothing is drawn yet, so the rows that the specification holds to an extracted ring are
-judged on the schematic for now.
+own blocks. The figures come from the clean-clone `.ci/run` of commit `591ecb3` on 2026-12-22,
+read from its run folders, except where a row names another run. That CI run read the phase
+margin wrongly (0 and -235 deg from an ill-conditioned AC solution, see the design notes), so
+the phase margin comes from `signoff sim` of the replica_loop bench on commit `18e26b5`, which
+fixed the bench. The worst value over the listed corners is given, with the range where there
+are several. *extracted* means that the drawn ring and replica bias are simulated from their
+extracted netlists, with the other blocks as schematics with estimated wire loads.
 
 | row | limit | figure | corners | source | status |
 |---|---|---|---|---|---|
-| lsb | at most 35 ps | 29.5 ps (23.8 to 29.5) | tt, ss_cold, ss_hot, ff_cold | schematic | met on the schematic, extraction open |
-| lsb_supply | at most 4 % | 9.54 % (2.23 to 9.54) | tt, ss_cold, ss_hot, ff_cold | schematic | open: 6.3 % at ss_cold, 9.5 % at ss_hot |
-| lsb_slow (stretch) | at most 25 ps | 29.5 ps (27.6 to 29.5) | ss_cold, ss_hot | schematic | unmet, printed only |
-| function_tt | at most 2 LSB | 0.47 LSB | tt | schematic | met |
-| span_error | at most 2 LSB | 0.95 LSB (0.006 to 0.95) | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| full_scale | at least 40 ns | 41.0 ns, no overflow | ff_cold | schematic | met |
-| dnl | at most 0.5 LSB | 0.26 LSB (0.056 to 0.26), 20 mismatch samples | tt | schematic | met |
-| power | at most 12 mW | 9.35 mW, logic not included | tt | schematic | met for the transistors |
-| phase_margin | at least 55 deg | 86.1 deg (86.1 to 94.9) | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| startup | at most 5 % | 1.26 % (0.43 to 1.26) | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| lsb | at most 35 ps | 33.25 ps (27.95 to 33.25) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| lsb_supply | at most 4 % | 2.60 % (2.08 to 2.60) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| lsb_slow (stretch) | at most 25 ps | 33.25 ps (32.40 to 33.25) | ss_cold, ss_hot | extracted | unmet, printed only |
+| function_tt | at most 2 LSB | 0.86 LSB | tt | extracted | met |
+| span_error | at most 2 LSB | 0.57 LSB (0.16 to 0.57) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| full_scale | at least 40 ns | 40.93 ns, no overflow | ff_cold | extracted | met |
+| dnl | at most 0.5 LSB | 0.25 LSB, 20 mismatch samples | tt | extracted | met |
+| power | at most 12 mW | 10.13 mW, logic not included | tt | extracted | met for the transistors |
+| phase_margin | at least 55 deg | 84.8 deg (84.8 to 96.3), commit `18e26b5` | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| startup | at most 5 % | 1.25 % (0.14 to 1.25) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | model_agreement | at most 3 % | not measured | | model | open, no model yet |
 | inl (stretch) | at most 1 LSB | not measured | | model | open, no model yet |
-| logic_bench | 0 failures | 0 of 902 checks | RTL | Icarus | met |
+| logic_bench | 0 failures | 0 | RTL | Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
 | flow_violations | 0 | not measured | | flow | open, flow not run yet |
 | flow_slack_slow | at least 0 ns | not measured | | flow | open, flow not run yet |
 | flow_slack_fast | at least 0 ns | not measured | | flow | open, flow not run yet |
-| prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| prescaler_delay | 5.5 to 8.5 LSB | 7.4 to 7.7 LSB | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| converter_duty_low, _high | 40 to 60 % | 52.8 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| sampler_resolution | 0 wrong decisions | 2 at ss_hot, 0 elsewhere | tt, ss_cold, ss_hot, ff_cold | schematic | open at ss_hot |
+| tail_margin | at least 0 V | 6.3 mV at ss_hot (6.3 mV to 0.33 V) | tt, ss_cold, ss_hot, ff_cold | extracted | met, thin at ss_hot |
+| dnl_ss_hot | at most 0.5 LSB | 0.18 LSB (0.11 to 0.18), 10 mismatch samples | ss_hot | extracted | met |
+| span_error_mismatch | at most 2 LSB | 0.95 LSB (0.02 to 0.95), 5 mismatch samples | tt | extracted | met |
+| period_shot_difference | at most 0.03 % | 0.28 % at ss_cold (0.043 % tt, 0.051 % ff_cold) | tt, ss_cold, ff_cold | extracted | open |
+| period_drift | at most 0.03 % | 0.007 % (0.004 to 0.007) | tt, ss_cold, ff_cold | extracted | met where run |
+| period_start_states | at least 2 | 3 | tt, ss_cold, ff_cold | extracted | met where run |
+| prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
+| prescaler_delay | 5.5 to 8.5 LSB | 6.55 to 6.78 LSB | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
+| converter_duty_low, _high | 40 to 60 % | 52.5 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| sampler_resolution | 0 wrong decisions | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | start_stop_events | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| halt_crossings | at most 3 | 3 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| halt_runts | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| halt_crossings | at most 3 | 3 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
+| halt_runts | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
+| stage_delay (mcml_stage) | at most 35 ps | 30.3 ps (25.6 to 30.3) | tt, ss_hot, ff_cold | extracted | met |
+| closer_delay_ratio (mcml_closer) | at most 1.15 | 1.134 (1.122 to 1.134) | tt, ss_hot, ff_cold | extracted | met |
+| ring_lsb (ring) | at most 35 ps | 33.26 ps (27.96 to 33.26) | tt, ss_hot, ff_cold | extracted | met |
+| replica_swing (replica_bias) | at most 2 % | 1.02 % (0.14 to 1.02) | tt, ss_hot, ff_cold | extracted | met |
 
-The converter's offset (the 1 ns shot's code less 1 ns over the LSB) is -1.1 LSB at tt in the
-same run's shots bench. The power row covers the analog core and its bias current. The logic
-runs as RTL in the cosimulation, so its share is not in the figure; the plan budgets 0.5 mW for
-it, which would bring the total to about 9.9 mW. `signoff/pending` lists every open row with
-its reason, and also the parts that are not built yet: the drawn core, the model, the flow,
-two of the four planted faults and the longer sweeps.
+The period rows come from `signoff sim` runs of the period bench, because the CI run had not
+reached it when this was written: tt on the circuit of commit `64c764d`, ss_cold and ff_cold on
+that of `5a8ee8e` (the closer's run device at 44 um), both with short shots of 19 and 21 ns,
+which at ss_cold held too few periods for the bench's own figures, so the ss_cold figures were
+read from its waveform file. The short shots are now 24 ns. The drawn blocks pass DRC and LVS
+in their own configurations, with 290 fF of extracted wiring in the ring against a goal of at
+most 320 fF. The extracted ring is 17 to 21 % slower than the schematic ring with the same
+phase runs (`signoff sim ring --schematic` on commit `18e26b5`: 25.21, 26.97, 27.52 and
+23.64 ps at tt, ss_cold, ss_hot and ff_cold).
+
+The converter's offset (the 1 ns shot's code less 1 ns over the LSB) is -1.3 to -3.1 LSB over
+the four corners in the span bench. The power row covers the analog core and its bias current.
+The logic runs as RTL in the cosimulation, so its share is not in the figure. `signoff/pending`
+lists every open row with its reason, and also the parts that are not built yet.
 
 ## Ports
 
@@ -107,6 +127,12 @@ The start and stop paths are built from the same cells, and the code carries a s
 offset (`offset_lsb` in the span bench). The replica bias needs about 2 us to settle after
 power-up, and `rst_n` must be held low for that time, because the logic registers the
 prescalers' start states as it leaves reset.
+
+A stop that comes within about 0.25 ns of its start is lost in this stage: the ring runs on,
+and the next shot reads wrong. Keep the start-to-stop interval above 0.3 ns until this is
+mended (`close_stops` in `signoff/pending`). A shot that starts 80 ns after the end of another
+also runs up to 0.28 % slow at ss_cold against the first shot after reset
+(`period_shot_difference`); other spacings have not been run.
 
 ## Use
 
