@@ -27,6 +27,23 @@ Xa3 p3 n3 hold qa3 qba3 vdd 0 strongarm
 Xa4 p4 n4 hold qa4 qba4 vdd 0 strongarm
 Xa5 p5 n5 hold qa5 qba5 vdd 0 strongarm
 
+* phase runs to taps and samplers
+* Each run is about 30 um of 0.2 um Metal4 and Metal3, 1 um from its partner, from the phase
+* pin out of the ring's edge to a tap buffer and a sampler beside it, and the kit's extraction
+* capacitances put it at 4.8 fF with the partner's coupling counted twice.
+Xwph0p p0 0 cparasitic c=5f
+Xwph0n n0 0 cparasitic c=5f
+Xwph1p p1 0 cparasitic c=5f
+Xwph1n n1 0 cparasitic c=5f
+Xwph2p p2 0 cparasitic c=5f
+Xwph2n n2 0 cparasitic c=5f
+Xwph3p p3 0 cparasitic c=5f
+Xwph3n n3 0 cparasitic c=5f
+Xwph4p p4 0 cparasitic c=5f
+Xwph4n n4 0 cparasitic c=5f
+Xwph5p p5 0 cparasitic c=5f
+Xwph5n n5 0 cparasitic c=5f
+
 * Six more samplers of the same cell take a slow differential ramp, because the ring's own
 * samplers cannot be driven apart from the ring. Their offsets stand for the ring samplers'.
 .param ramp_start=3.5n ramp_stop=103.5n ramp_from=-0.05 ramp_to=0.05
@@ -51,7 +68,7 @@ save v(vdd) v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(p5) v(
 
 * Take the crossings from a short run with fine steps. The long ramp run needs a 20 ps step
 * limit to finish, and that stretches the ring's period by about 4 %.
-tran 0.25p 2.5n
+tran 0.5p 2.5n
 
 * crossings of the third period, falls then rises, with their slopes
 let d0 = v(p0) - v(n0)

@@ -112,7 +112,10 @@ Loop gain of the extracted bias read as noise
 Fine DNL bench stretched the ring
    The fine_dnl bench ran its whole 106 ns with a 20 ps step limit, and the ring's period came
    out 364.8 ps against 349.7 ps with 0.5 ps steps at ss_hot. The crossings now come from a
-   first run of 2.5 ns with 0.25 ps steps, and only the sampler ramps use the long run.
+   first run of 2.5 ns with 0.5 ps steps, and only the sampler ramps use the long run. The
+   bench also lacked the phase runs to the taps and samplers, so its ring ran at 30.1 ps
+   against the ring bench's 33.3 ps at ss_hot. It now carries the same 5 fF a phase net
+   (33.3 ps, DNL 0.10 LSB without mismatch, signoff sim at ss_hot on commit 854921f's tree).
 
 Prescaler, clock driver and converters
 --------------------------------------
