@@ -188,26 +188,34 @@ Two longer runs stay outside CI, and their results are recorded in `doc/design_n
 
 ## Bench run times
 
-`make test` prints these times after the sign-off run. The figures below come from the same
-clean-clone run. Each run is one ngspice thread, and signoff runs benches side by side, so the
-whole `.ci/run` took 10.6 minutes of wall time for 67 minutes of simulation on 8 cores.
+`make test` prints these times after the sign-off run. The figures below are wall minutes per
+bench, summed over its runs, from the clean-clone run of commit `591ecb3`. Each run is one
+ngspice thread and signoff runs benches side by side on the 8 cores, but that machine also
+carried other simulations during the run, so the figures are high. The extracted ring slows
+every bench that includes it two to three times, and the period bench, whose 210 ns shot is
+the longest single run (about 35 to 40 minutes at the slow corners in separate `signoff sim`
+runs), had not finished when this was written. The whole `.ci/run` therefore takes well over
+the 30 minutes aimed at, about 70 to 90 minutes on this machine, and the period bench is the
+one over: it alone takes longer than 30 minutes at a slow corner.
 
 | bench | runs | minutes |
 |---|---|---|
-| fine_dnl | 20 | 20.9 |
-| span | 4 | 12.8 |
-| halt | 4 | 8.6 |
-| shots | 1 | 7.1 |
-| ring_supply | 4 | 4.6 |
-| full_scale | 1 | 4.4 |
-| prescaler | 4 | 3.5 |
-| ring | 4 | 2.4 |
-| start_stop | 4 | 1.5 |
-| logic | 1 | 0.5 |
-| mcml2cmos | 4 | 0.2 |
+| fine_dnl | 30 | 169.1 |
+| span | 9 | 75.0 |
+| prescaler | 4 | 44.0 |
+| halt | 4 | 28.3 |
+| shots | 1 | 26.0 |
+| ring_supply | 4 | 20.0 |
+| full_scale | 1 | 13.0 |
+| ring | 4 | 9.4 |
+| start_stop | 4 | 2.6 |
+| startup | 4 | 1.1 |
+| logic | 1 | 0.8 |
+| mcml2cmos | 4 | 0.7 |
 | strongarm | 4 | 0.2 |
-| startup | 4 | 0.1 |
-| replica_loop | 4 | 0.0 |
-| total | 63 | 66.9 |
+| replica_loop | 4 | 0.1 |
+| period | 4 | not finished |
+| total without period | 78 | 390.3 |
 
-The two planted faults (a swapped replica OTA input and a wrong Johnson state order) add 32 s.
+The fine_dnl bench has since taken its crossings with 0.5 ps instead of 0.25 ps steps, which
+roughly halves its first run.
