@@ -195,7 +195,7 @@ carried other simulations during the run, so the figures are high. The extracted
 every bench that includes it two to three times, and the period bench, whose 210 ns shot is
 the longest single run (about 35 to 40 minutes at the slow corners in separate `signoff sim`
 runs), had not finished when this was written. The whole `.ci/run` therefore takes well over
-the 30 minutes aimed at, about 70 to 90 minutes on this machine, and the period bench is the
+the 30 minutes aimed at, an estimated 70 to 90 minutes on this machine, and the period bench is the
 one over: it alone takes longer than 30 minutes at a slow corner.
 
 | bench | runs | minutes |
