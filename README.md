@@ -192,10 +192,10 @@ Two longer runs stay outside CI, and their results are recorded in `doc/design_n
 bench, summed over its runs, from the clean-clone run of commit `591ecb3`. Each run is one
 ngspice thread and signoff runs benches side by side on the 8 cores, but that machine also
 carried other simulations during the run, so the figures are high. The extracted ring slows
-every bench that includes it two to three times, and the period bench, whose 210 ns shot is
-the longest single run (about 35 to 40 minutes at the slow corners in separate `signoff sim`
-runs), had not finished when this was written. The whole `.ci/run` therefore takes well over
-the 30 minutes aimed at, an estimated 70 to 90 minutes on this machine, and the period bench is the
+every bench that includes it two to three times, and the period bench, whose 210 ns shot is the
+longest single run (about 35 to 40 minutes at the slow corners in separate `signoff sim` runs),
+had not finished when this was written. The whole `.ci/run` therefore takes well over the 30
+minutes aimed at, an estimated 70 to 90 minutes on this machine, and the period bench is the
 one over: it alone takes longer than 30 minutes at a slow corner.
 
 | bench | runs | minutes |
