@@ -3,9 +3,9 @@
 * tail reference diode, one 50 uA unit at the tails' density
 XMdiode ibias ibias vss vss sg13_lv_nmos w=6u l=0.5u
 
-* The ring's tails hang on the diode through a short rppd and no filter, so a kick at the
-* ring's start decays within a few ns instead of drifting the period over the shot. Blocks
-* that switch with the prescalers take a filtered copy in the core.
+* The ring's tails hang on the diode through a short rppd and no filter. Blocks that switch
+* with the prescalers take a mirrored and filtered copy in the core, so their kicks stay off
+* the ring's tails.
 XRvbn ibias vbn vss rppd w=1u l=1u
 XCvbn vbn vss cap_cmim w=15u l=15u
 
