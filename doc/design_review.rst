@@ -63,7 +63,8 @@ table names: the clean-clone ``.ci/run`` of commit ``591ecb3`` on 2026-12-22 and
        the idle level.
      - Halt bench: stop swept over one ring period at every corner, counting closer runts
        (project row halt_runts).
-     - no runt at any corner; run can still fall 2.8 LSB early at ff_cold (open)
+     - open: no runt at the four CI corners, but run can still fall 2.8 LSB early at ff_cold,
+       and make crossings found 1 runt at ss transistors with bcs passives (case 19)
    * - 6
      - A constant offset from the closer to stage 3 and from the start and stop paths fails an
        absolute 2 LSB row.
