@@ -154,7 +154,8 @@ table names: the clean-clone ``.ci/run`` of commit ``591ecb3`` on 2026-12-22 and
        the prescaler states take a filtered copy of their own.
      - period bench (project rows period_shot_difference and period_start_states); make
        sweep_stop.
-     - open: shots after a shot run slow against the first (0.043 % at tt, 0.28 % at ss_cold); the prescaler state itself moves the period 0.001 %
+     - open: shots after a shot run slow against the first (0.043 to 0.051 % at tt, ss_hot and ff_cold,
+       0.28 % at ss_cold); the prescaler state itself moves the period 0.001 %
    * - 17
      - The period drifts 0.15 % over the first 60 ns of a shot, so long shots read several LSB
        off.
@@ -162,7 +163,7 @@ table names: the clean-clone ``.ci/run`` of commit ``591ecb3`` on 2026-12-22 and
      - A 3.4 fF capacitor from run to vbn returns the charge that the tails' drains pull from
        vbn when the ring starts.
      - period bench, 210 ns shot (project row period_drift).
-     - met: drift 0.004 to 0.007 % at tt, ss_cold and ff_cold
+     - met: drift 0.004 to 0.008 % at the four corners
    * - 18
      - A stop within about 0.25 ns of start is lost and the next shot reads wrong.
      - serious

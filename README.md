@@ -79,9 +79,9 @@ extracted netlists, with the other blocks as schematics with estimated wire load
 | tail_margin | at least 0 V | 6.3 mV at ss_hot (6.3 mV to 0.33 V) | tt, ss_cold, ss_hot, ff_cold | extracted | met, thin at ss_hot |
 | dnl_ss_hot | at most 0.5 LSB | 0.18 LSB (0.11 to 0.18), 10 mismatch samples | ss_hot | extracted | met |
 | span_error_mismatch | at most 2 LSB | 0.95 LSB (0.02 to 0.95), 5 mismatch samples | tt | extracted | met |
-| period_shot_difference | at most 0.03 % | 0.28 % at ss_cold (0.043 % tt, 0.051 % ff_cold) | tt, ss_cold, ff_cold | extracted | open |
-| period_drift | at most 0.03 % | 0.007 % (0.004 to 0.007) | tt, ss_cold, ff_cold | extracted | met where run |
-| period_start_states | at least 2 | 3 | tt, ss_cold, ff_cold | extracted | met where run |
+| period_shot_difference | at most 0.03 % | 0.28 % at ss_cold (0.043 % tt, 0.046 % ss_hot, 0.051 % ff_cold) | tt, ss_cold, ss_hot, ff_cold | extracted | open |
+| period_drift | at most 0.03 % | 0.008 % (0.004 to 0.008) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| period_start_states | at least 2 | 3 | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | prescaler_delay | 5.5 to 8.5 LSB | 6.55 to 6.78 LSB | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | converter_duty_low, _high | 40 to 60 % | 52.5 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
@@ -98,7 +98,7 @@ The period rows come from `signoff sim` runs of the period bench, because the CI
 reached it when this was written: tt on the circuit of commit `64c764d`, ss_cold and ff_cold on
 that of `5a8ee8e` (the closer's run device at 44 um), both with short shots of 19 and 21 ns,
 which at ss_cold held too few periods for the bench's own figures, so the ss_cold figures were
-read from its waveform file. The short shots are now 24 ns. The drawn blocks pass DRC and LVS
+read from its waveform file, and ss_hot on commit `18e26b5` with the present 24 ns short shots. The drawn blocks pass DRC and LVS
 in their own configurations, with 290 fF of extracted wiring in the ring against a goal of at
 most 320 fF. The extracted ring is 17 to 21 % slower than the schematic ring with the same
 phase runs (`signoff sim ring --schematic` on commit `18e26b5`: 25.21, 26.97, 27.52 and
