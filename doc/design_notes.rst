@@ -92,7 +92,10 @@ Prescaler blocks kicked the ring's bias
    states differed by 0.07 % (period bench at tt), because the prescaler blocks' filtered
    bias hung on vbn through 10 kohm, and their kicks after start reached the ring over tens of
    ns. Their bias is now copied through a PMOS mirror into a diode of its own, and a 60 ns
-   shot drifts 0.006 % (scratch period run at tt).
+   shot drifts 0.006 % (scratch period run at tt). The period bench's 210 ns shot now drifts
+   0.004 to 0.008 % at the four corners (signoff sim runs named in the README). Shots that
+   start 80 ns after another still run 0.04 to 0.28 % slow against the first shot after
+   reset, which stays open.
 
 Replica error at ss_hot
    With a 4 um PMOS mirror the replica OTA's diode took 0.76 V at ss_hot, which left the
