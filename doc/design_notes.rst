@@ -94,7 +94,7 @@ Prescaler blocks kicked the ring's bias
    ns. Their bias is now copied through a PMOS mirror into a diode of its own, and a 60 ns
    shot drifts 0.006 % (scratch period run at tt). The period bench's 210 ns shot now drifts
    0.004 to 0.008 % at the four corners (signoff sim runs named in the README). Shots that
-   start 80 ns after another still run 0.04 to 0.28 % slow against the first shot after
+   start 80 ns after another still run 0.04 to 0.08 % slow against the first shot after
    reset, which stays open.
 
 Replica error at ss_hot

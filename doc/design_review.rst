@@ -155,7 +155,7 @@ table names: the clean-clone ``.ci/run`` of commit ``591ecb3`` on 2026-12-22 and
      - period bench (project rows period_shot_difference and period_start_states); make
        sweep_stop.
      - open: shots after a shot run slow against the first (0.043 to 0.051 % at tt, ss_hot and ff_cold,
-       0.28 % at ss_cold); the prescaler state itself moves the period 0.001 %
+       0.077 % at ss_cold); the prescaler state itself moves the period 0.001 %
    * - 17
      - The period drifts 0.15 % over the first 60 ns of a shot, so long shots read several LSB
        off.

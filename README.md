@@ -79,7 +79,7 @@ extracted netlists, with the other blocks as schematics with estimated wire load
 | tail_margin | at least 0 V | 6.3 mV at ss_hot (6.3 mV to 0.33 V) | tt, ss_cold, ss_hot, ff_cold | extracted | met, thin at ss_hot |
 | dnl_ss_hot | at most 0.5 LSB | 0.18 LSB (0.11 to 0.18), 10 mismatch samples | ss_hot | extracted | met |
 | span_error_mismatch | at most 2 LSB | 0.95 LSB (0.02 to 0.95), 5 mismatch samples | tt | extracted | met |
-| period_shot_difference | at most 0.03 % | 0.28 % at ss_cold (0.043 % tt, 0.046 % ss_hot, 0.051 % ff_cold) | tt, ss_cold, ss_hot, ff_cold | extracted | open |
+| period_shot_difference | at most 0.03 % | 0.077 % at ss_cold (0.043 % tt, 0.046 % ss_hot, 0.051 % ff_cold) | tt, ss_cold, ss_hot, ff_cold | extracted | open |
 | period_drift | at most 0.03 % | 0.008 % (0.004 to 0.008) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | period_start_states | at least 2 | 3 | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
@@ -94,11 +94,11 @@ extracted netlists, with the other blocks as schematics with estimated wire load
 | ring_lsb (ring) | at most 35 ps | 33.26 ps (27.96 to 33.26) | tt, ss_hot, ff_cold | extracted | met |
 | replica_swing (replica_bias) | at most 2 % | 1.02 % (0.14 to 1.02) | tt, ss_hot, ff_cold | extracted | met |
 
-The period rows come from `signoff sim` runs of the period bench, because the CI run had not
-reached it when this was written: tt on the circuit of commit `64c764d`, ss_cold and ff_cold on
-that of `5a8ee8e` (the closer's run device at 44 um), both with short shots of 19 and 21 ns,
-which at ss_cold held too few periods for the bench's own figures, so the ss_cold figures were
-read from its waveform file, and ss_hot on commit `18e26b5` with the present 24 ns short shots. The drawn blocks pass DRC and LVS
+The period rows at ss_cold and ss_hot come from the clean-clone CI run, which finished those
+two corners of the period bench last of all. Those at tt and ff_cold come from `signoff sim`
+runs of the period bench with short shots of 19 and 21 ns: tt on the circuit of commit
+`64c764d` and ff_cold on that of `5a8ee8e` (the closer's run device at 44 um). An earlier
+`signoff sim` run at ss_cold with those short shots read 0.28 % from a 48-period window. The drawn blocks pass DRC and LVS
 in their own configurations, with 290 fF of extracted wiring in the ring against a goal of at
 most 320 fF. The extracted ring is 17 to 21 % slower than the schematic ring with the same
 phase runs (`signoff sim ring --schematic` on commit `18e26b5`: 25.21, 26.97, 27.52 and
@@ -131,7 +131,7 @@ prescalers' start states as it leaves reset.
 A stop that comes within about 0.25 ns of its start is lost in this stage: the ring runs on,
 and the next shot reads wrong. Keep the start-to-stop interval above 0.3 ns until this is
 mended (`close_stops` in `signoff/pending`). A shot that starts 80 ns after the end of another
-also runs up to 0.28 % slow at ss_cold against the first shot after reset
+also runs up to 0.077 % slow at ss_cold against the first shot after reset
 (`period_shot_difference`); other spacings have not been run.
 
 ## Use
