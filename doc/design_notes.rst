@@ -97,6 +97,19 @@ Prescaler blocks kicked the ring's bias
    start 80 ns after another still run 0.04 to 0.08 % slow against the first shot after
    reset, which stays open.
 
+Closer node left floating between shots
+   The first shot after reset ran 0.04 to 0.05 % faster than shots that start about 75 ns
+   after a halt (0.0505 % with the schematic ring, 0.0423 % with the drawn ring, scratch copies
+   of the period deck at tt on commit d57eb18 with the closer's nodes saved). While run is low
+   the closer's run device is off, and the node between it and the feedback pair (upper) is
+   charged only by the feedback device that is on, near its cut-off, so it never settles. It sits at 1.09 to
+   1.10 V after the operating point and has only reached 0.91 to 0.92 V 75 ns after a halt.
+   Run's rise shares that charge with the closer's tail, so the start kick depends on how long
+   the ring has idled. vbn, vbp, the replica's nodes and every tail node matched within
+   0.2 mV before each start. The fix is a small NMOS from upper to the closer's tail on runb,
+   which holds upper at the tail level while halted, in the closer's netlist and its drawn
+   cell. It is not built yet, so period_shot_difference stays open.
+
 Replica error at ss_hot
    With a 4 um PMOS mirror the replica OTA's diode took 0.76 V at ss_hot, which left the
    input pair 0.13 to 0.17 V of Vds, at the edge of triode. The loop gain fell to 10 dB and
