@@ -188,34 +188,30 @@ Two longer runs stay outside CI, and their results are recorded in `doc/design_n
 
 ## Bench run times
 
-`make test` prints these times after the sign-off run. The figures below are wall minutes per
-bench, summed over its runs, from the clean-clone run of commit `591ecb3`. Each run is one
-ngspice thread and signoff runs benches side by side on the 8 cores, but that machine also
-carried other simulations during the run, so the figures are high. The extracted ring slows
-every bench that includes it two to three times, and the period bench, whose 210 ns shot is the
-longest single run (about 35 to 40 minutes at the slow corners in separate `signoff sim` runs),
-had not finished when this was written. The whole `.ci/run` therefore takes well over the 30
-minutes aimed at, an estimated 70 to 90 minutes on this machine, and the period bench is the
-one over: it alone takes longer than 30 minutes at a slow corner.
+`make test` prints these times after the sign-off run, which ends with the line
+`SIGNOFF OPEN bodring (not signed off)` while rows in `signoff/pending` stay open. The figures
+below are wall minutes per bench, summed over its runs, from the clean-clone `.ci/run` of
+commit `a521da9` (empty HOME, 8 cores, one one-minute bench run beside it). Each run is one ngspice thread,
+and signoff runs benches side by side on the 8 cores. The whole `.ci/run` took 65.5 minutes,
+35.5 minutes over the 30 minutes aimed at. The period bench is the one over: its four runs
+took 29 to 42 minutes each (42 at ff_cold), and the sign-off could not end before the last of
+them.
 
 | bench | runs | minutes |
 |---|---|---|
-| fine_dnl | 30 | 169.1 |
-| span | 9 | 75.0 |
-| prescaler | 4 | 44.0 |
-| halt | 4 | 28.3 |
-| shots | 1 | 26.0 |
-| ring_supply | 4 | 20.0 |
-| full_scale | 1 | 13.0 |
-| ring | 4 | 9.4 |
-| start_stop | 4 | 2.6 |
-| startup | 4 | 1.1 |
-| logic | 1 | 0.8 |
-| mcml2cmos | 4 | 0.7 |
+| period | 4 | 137.1 |
+| fine_dnl | 30 | 100.1 |
+| span | 9 | 60.3 |
+| prescaler | 4 | 29.1 |
+| halt | 4 | 19.2 |
+| shots | 1 | 17.8 |
+| ring_supply | 4 | 15.5 |
+| full_scale | 1 | 9.1 |
+| ring | 4 | 7.4 |
+| start_stop | 4 | 2.3 |
+| startup | 4 | 0.8 |
+| logic | 1 | 0.6 |
+| mcml2cmos | 4 | 0.4 |
 | strongarm | 4 | 0.2 |
 | replica_loop | 4 | 0.1 |
-| period | 4 | not finished |
-| total without period | 78 | 390.3 |
-
-The fine_dnl bench has since taken its crossings with 0.5 ps instead of 0.25 ps steps, which
-roughly halves its first run.
+| total | 82 | 400.2 |
