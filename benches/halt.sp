@@ -27,8 +27,8 @@ Xw0p t0p 0 cparasitic c=5f
 Xw0n t0n 0 cparasitic c=5f
 Xw1p t1p 0 cparasitic c=5f
 Xw1n t1n 0 cparasitic c=5f
-Xw3p t3p 0 cparasitic c=5f
-Xw3n t3n 0 cparasitic c=5f
+Xw2p t2p 0 cparasitic c=5f
+Xw2n t2n 0 cparasitic c=5f
 Xw4p t4p 0 cparasitic c=5f
 Xw4n t4n 0 cparasitic c=5f
 Xw5p t5p 0 cparasitic c=5f
@@ -40,20 +40,25 @@ Xf3 p3 n3 clk_s f3 fb3 vdd 0 strongarm
 Xf4 p4 n4 clk_s f4 fb4 vdd 0 strongarm
 Xf5 p5 n5 clk_s f5 fb5 vdd 0 strongarm
 
-* the four prescaler-state samplers, here on fixed levels
-Vsp sp 0 {vdd-0.15}
-Vsn sn 0 {vdd-0.2}
-Xg0 sp sn clk_s g0 gb0 vdd 0 strongarm
-Xg1 sp sn clk_s g1 gb1 vdd 0 strongarm
-Xg2 sp sn clk_s g2 gb2 vdd 0 strongarm
-Xg3 sp sn clk_s g3 gb3 vdd 0 strongarm
+* the four prescaler-state samplers
+Xg0 a0p a0n clk_s g0 gb0 vdd 0 strongarm
+Xg1 a1p a1n clk_s g1 gb1 vdd 0 strongarm
+Xg2 b0p b0n clk_s g2 gb2 vdd 0 strongarm
+Xg3 b1p b1n clk_s g3 gb3 vdd 0 strongarm
 
-* halt phase, rising at the rising crossing of stage 2 (phase 8)
-Xconv t2p t2n halt_phase vbn vdd 0 mcml2cmos
-Xwhp halt_phase 0 cparasitic c=5f
+* stage-3 clock drivers and prescalers, which also clock the halt
+.include spice/prescaler.sp
+Xdrva t3p t3n cap can vbn vbp vdd 0 clk_driver
+Xdrvb t3n t3p cbp cbn vbn vbp vdd 0 clk_driver
+Xpsa cap can a0p a0n a1p a1n vbn vbp vdd 0 prescaler
+Xpsb cbp cbn b0p b0n b1p b1n vbn vbp vdd 0 prescaler
+Xwcap cap 0 cparasitic c=3f
+Xwcan can 0 cparasitic c=3f
+Xwcbp cbp 0 cparasitic c=3f
+Xwcbn cbn 0 cparasitic c=3f
 
 .include spice/start_stop.sp
-Xctl start stop arm halt_phase run runb clk_s stop_out vdd 0 start_stop
+Xctl start stop arm cap can cbp cbn vbn run runb clk_s stop_out vdd 0 start_stop
 Xwclk clk_s 0 cparasitic c=20f
 Xwrun run 0 cparasitic c=5f
 Xwrunb runb 0 cparasitic c=5f
@@ -65,6 +70,7 @@ save v(vdd) v(stop) v(run) v(runb) v(p0) v(n0) v(p3) v(n3) v(p5) v(n5)
 let worst_rise = 0
 let worst_fall = 0
 let closer_runts = 0
+let stage3_partials = 0
 let missed_halts = 0
 let fall_max = 0
 let fall_min = 1
@@ -132,6 +138,16 @@ foreach step 0 1 2 3 4 5 6 7
   if falls > worst_fall
     let worst_fall = falls
   end
+
+  * count partial stage-3 excursions after the stop, at 0.1 V either side of zero
+  let s3 = d3 gt 0.1
+  let high_edges = mean((s3[0, n-2] ne s3[1, n-1]) * after) * length(after)
+  let s3 = d3 gt 0
+  let mid_edges = mean((s3[0, n-2] ne s3[1, n-1]) * after) * length(after)
+  let s3 = d3 gt -0.1
+  let low_edges = mean((s3[0, n-2] ne s3[1, n-1]) * after) * length(after)
+  let partials = (abs(high_edges - mid_edges) + abs(low_edges - mid_edges)) / 2
+  let stage3_partials = stage3_partials + partials
 
   * find where run switches after the stop
   let xa = drun[0, n-2]
@@ -221,7 +237,7 @@ foreach step 0 1 2 3 4 5 6 7
     let runts = (abs(high_edges - mid_edges) + abs(low_edges - mid_edges)) / 2
   end
   let closer_runts = closer_runts + runts
-  echo "halt bench: step $step stop at $&tstop, run switches $&stop_to_switch later, margins $&early_lsb early $&late_lsb late LSB, stage-3 crossings $&rises up $&falls down, closer runts $&runts"
+  echo "halt bench: step $step stop at $&tstop, run switches $&stop_to_switch later, margins $&early_lsb early $&late_lsb late LSB, stage-3 crossings $&rises up $&falls down, $&partials partial, closer runts $&runts"
 end
 
 let crossings_after_stop = worst_rise
@@ -237,6 +253,7 @@ echo "crossings_after_stop = $&crossings_after_stop"
 echo "crossings_rising = $&worst_rise"
 echo "crossings_falling = $&worst_fall"
 echo "closer_runts = $&closer_runts"
+echo "stage3_partials = $&stage3_partials"
 echo "missed_halts = $&missed_halts"
 echo "stop_to_run_fall_ps = $&stop_to_run_fall_ps"
 echo "stop_to_run_fall_min_ps = $&stop_to_run_fall_min_ps"

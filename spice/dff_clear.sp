@@ -1,5 +1,5 @@
 * CMOS flip-flop with clear
-.subckt dff_clear d ck clr q slave vdd vss
+.subckt dff_clear d ck clr q slave m vdd vss
 * local clock and clear inversions
 XMckbp ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMckbn ckb ck vss vss sg13_lv_nmos w=1u l=0.13u

@@ -52,6 +52,8 @@ Xw0p t0p vss cparasitic c=5f
 Xw0n t0n vss cparasitic c=5f
 Xw1p t1p vss cparasitic c=5f
 Xw1n t1n vss cparasitic c=5f
+Xw2p t2p vss cparasitic c=5f
+Xw2n t2n vss cparasitic c=5f
 Xw4p t4p vss cparasitic c=5f
 Xw4n t4n vss cparasitic c=5f
 Xw5p t5p vss cparasitic c=5f
@@ -83,13 +85,15 @@ Xla1 a1p a1n s_live1 vbna vdda vss mcml2cmos
 Xlb0 b0p b0n s_live2 vbna vdda vss mcml2cmos
 Xlb1 b1p b1n s_live3 vbna vdda vss mcml2cmos
 
-* Retime the halt on stage 2, whose rising edge at phase 8 lets run fall in the middle
-* of the window where the closer's feedback is low.
-Xhalt t2p t2n halt_phase vbna vdda vss mcml2cmos
-
-Xctl start stop arm halt_phase run runb clk_s stop_out vdda vss start_stop
+* control, with the halt retimed on the stage-3 clocks
+Xctl start stop arm cap can cbp cbn vbna run runb clk_s stop_out vdda vss start_stop
 
 * estimated wire loads
+* The control's halt latches sit about 20 um from the clock drivers.
+Xwcap cap vss cparasitic c=3f
+Xwcan can vss cparasitic c=3f
+Xwcbp cbp vss cparasitic c=3f
+Xwcbn cbn vss cparasitic c=3f
 Xwclk clk_s vss cparasitic c=20f
 Xwrun run vss cparasitic c=5f
 Xwrunb runb vss cparasitic c=5f
