@@ -23,12 +23,12 @@ Xt2 p2 n2 t2p t2n vbn vbp vdd 0 tap_buffer
 Xt3 p3 n3 t3p t3n vbn vbp vdd 0 tap_buffer
 Xt4 p4 n4 t4p t4n vbn vbp vdd 0 tap_buffer
 Xt5 p5 n5 t5p t5n vbn vbp vdd 0 tap_buffer
-Xw0p t0p 0 cparasitic c=5f
-Xw0n t0n 0 cparasitic c=5f
 Xw1p t1p 0 cparasitic c=5f
 Xw1n t1n 0 cparasitic c=5f
 Xw2p t2p 0 cparasitic c=5f
 Xw2n t2n 0 cparasitic c=5f
+Xw3p t3p 0 cparasitic c=5f
+Xw3n t3n 0 cparasitic c=5f
 Xw4p t4p 0 cparasitic c=5f
 Xw4n t4n 0 cparasitic c=5f
 Xw5p t5p 0 cparasitic c=5f
@@ -40,25 +40,20 @@ Xf3 p3 n3 clk_s f3 fb3 vdd 0 strongarm
 Xf4 p4 n4 clk_s f4 fb4 vdd 0 strongarm
 Xf5 p5 n5 clk_s f5 fb5 vdd 0 strongarm
 
-* the four prescaler-state samplers
-Xg0 a0p a0n clk_s g0 gb0 vdd 0 strongarm
-Xg1 a1p a1n clk_s g1 gb1 vdd 0 strongarm
-Xg2 b0p b0n clk_s g2 gb2 vdd 0 strongarm
-Xg3 b1p b1n clk_s g3 gb3 vdd 0 strongarm
+* the four prescaler-state samplers, here on fixed levels
+Vsp sp 0 {vdd-0.15}
+Vsn sn 0 {vdd-0.2}
+Xg0 sp sn clk_s g0 gb0 vdd 0 strongarm
+Xg1 sp sn clk_s g1 gb1 vdd 0 strongarm
+Xg2 sp sn clk_s g2 gb2 vdd 0 strongarm
+Xg3 sp sn clk_s g3 gb3 vdd 0 strongarm
 
-* stage-3 clock drivers and prescalers, which also clock the halt
-.include spice/prescaler.sp
-Xdrva t3p t3n cap can vbn vbp vdd 0 clk_driver
-Xdrvb t3n t3p cbp cbn vbn vbp vdd 0 clk_driver
-Xpsa cap can a0p a0n a1p a1n vbn vbp vdd 0 prescaler
-Xpsb cbp cbn b0p b0n b1p b1n vbn vbp vdd 0 prescaler
-Xwcap cap 0 cparasitic c=3f
-Xwcan can 0 cparasitic c=3f
-Xwcbp cbp 0 cparasitic c=3f
-Xwcbn cbn 0 cparasitic c=3f
+* halt phase, rising at the falling crossing of the closer's output (phase 6)
+Xconv t0n t0p halt_phase vbn vdd 0 mcml2cmos
+Xwhp halt_phase 0 cparasitic c=5f
 
 .include spice/start_stop.sp
-Xctl start stop arm cap can cbp cbn vbn run runb clk_s stop_out vdd 0 start_stop
+Xctl start stop arm halt_phase run runb clk_s stop_out vdd 0 start_stop
 Xwclk clk_s 0 cparasitic c=20f
 Xwrun run 0 cparasitic c=5f
 Xwrunb runb 0 cparasitic c=5f
@@ -139,13 +134,17 @@ foreach step 0 1 2 3 4 5 6 7
     let worst_fall = falls
   end
 
-  * count partial stage-3 excursions after the stop, at 0.1 V either side of zero
+  * count partial stage-3 excursions at 0.1 V either side of zero, from stage 3's first settled
+  * level after the stop, so that a crossing under way at the stop is not split
+  let mask = (ta gt tstop) * (abs(d3[0, n-2]) gt 0.25)
+  let tsettled3 = vecmin(ta * mask + 1 - mask)
+  let later3 = ta ge tsettled3
   let s3 = d3 gt 0.1
-  let high_edges = mean((s3[0, n-2] ne s3[1, n-1]) * after) * length(after)
+  let high_edges = mean((s3[0, n-2] ne s3[1, n-1]) * later3) * length(later3)
   let s3 = d3 gt 0
-  let mid_edges = mean((s3[0, n-2] ne s3[1, n-1]) * after) * length(after)
+  let mid_edges = mean((s3[0, n-2] ne s3[1, n-1]) * later3) * length(later3)
   let s3 = d3 gt -0.1
-  let low_edges = mean((s3[0, n-2] ne s3[1, n-1]) * after) * length(after)
+  let low_edges = mean((s3[0, n-2] ne s3[1, n-1]) * later3) * length(later3)
   let partials = (abs(high_edges - mid_edges) + abs(low_edges - mid_edges)) / 2
   let stage3_partials = stage3_partials + partials
 

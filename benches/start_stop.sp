@@ -1,8 +1,7 @@
 bodring start and stop control
 .include spice/start_stop.sp
-.include spice/prescaler.sp
 
-* stage-3 period stand-in, near the typical ring's
+* ring period stand-in, near the typical ring's
 .param period = 360p
 .param edge = 45p
 
@@ -25,24 +24,12 @@ Vstop sstop 0 pwl(0 0 1n 0 1.03n {vdd} 1.5n {vdd} 1.53n 0 5n 0 5.03n {vdd} 5.5n 
 + 13.5n 0 13.53n {vdd} 14n {vdd} 14.03n 0)
 Rstop sstop stop 50
 
-* stage-3 phase through 50 ohm into a tap buffer, running throughout
-Vsrcp srcp 0 pulse({vdd-0.4} {vdd} 100p {edge} {edge} {period/2-edge} {period})
-Vsrcn srcn 0 pulse({vdd} {vdd-0.4} 100p {edge} {edge} {period/2-edge} {period})
-Rsrcp srcp p3 50
-Rsrcn srcn n3 50
-Xtap p3 n3 t3p t3n vbn vbp vdd 0 tap_buffer
+* halt phase, a converted ring phase stand-in running throughout
+Vhp shp 0 pulse(0 {vdd} 0.1n 35p 35p {period/2-35p} {period})
+Rhp shp halt_phase 50
+Xwhp halt_phase 0 cparasitic c=5f
 
-* clock drivers with their prescaler loads
-Xdrva t3p t3n cap can vbn vbp vdd 0 clk_driver
-Xdrvb t3n t3p cbp cbn vbn vbp vdd 0 clk_driver
-Xpsa cap can a0p a0n a1p a1n vbn vbp vdd 0 prescaler
-Xpsb cbp cbn b0p b0n b1p b1n vbn vbp vdd 0 prescaler
-Xwcap cap 0 cparasitic c=3f
-Xwcan can 0 cparasitic c=3f
-Xwcbp cbp 0 cparasitic c=3f
-Xwcbn cbn 0 cparasitic c=3f
-
-Xdut start stop arm cap can cbp cbn vbn run runb clk_s stop_out vdd 0 start_stop
+Xdut start stop arm halt_phase run runb clk_s stop_out vdd 0 start_stop
 
 * the closer as run's load, feedback held
 Vfbp sfbp 0 {vdd-0.1}
@@ -71,8 +58,8 @@ Xwout stop_out 0 cparasitic c=5f
 
 .option method=gear reltol=1e-4
 .control
-save v(vdd) v(start) v(stop) v(arm) v(cap) v(can) v(run) v(runb) v(clk_s) v(stop_out) v(xdut.halt)
-+ v(xdut.halt_now)
+save v(vdd) v(start) v(stop) v(arm) v(halt_phase) v(run) v(runb) v(clk_s) v(stop_out) v(xdut.halt)
++ v(xdut.stopped)
 tran 1p 17n 0 2p
 echo "start_stop bench: transient done, measuring"
 let half = v(vdd)[0] / 2
@@ -97,8 +84,8 @@ meas tran t90 when v(clk_s)=$&hi90 rise=1 td=4.9n
 let clks_rise_ps = 1e12 * (t90 - t10)
 print clks_rise_ps
 
-* time the retimed halt from the last rising clock A edge to run falling
-let dclk = v(cap) - v(can)
+* time the retimed halt from the last rising halt_phase edge to run falling
+let dclk = v(halt_phase) - half
 meas tran tclka when dclk=0 rise=2 td=1n
 meas tran tclkb when dclk=0 rise=12 td=1n
 let tper = (tclkb - tclka) / 10
@@ -133,8 +120,8 @@ if vecmax(v(run) * win) > half
   echo "wrong event: run rose again after the halt"
   let wrong_events = wrong_events + 1
 end
-let win = (t gt 8.6n) * (t lt 8.95n)
-if vecmax((v(clk_s) + v(xdut.halt) + v(xdut.halt_now) + v(run)) * win) > half
+let win = (t gt 8.85n) * (t lt 8.95n)
+if vecmax((v(clk_s) + v(xdut.halt) + v(xdut.stopped) + v(run)) * win) > half
   echo "wrong event: arm low did not clear the stop latch, the halt or run"
   let wrong_events = wrong_events + 1
 end
@@ -157,8 +144,8 @@ if vecmax(v(run) * win) > half
   echo "wrong event: the ring was not halted after a stop together with start"
   let wrong_events = wrong_events + 1
 end
-let win = (t gt 16.6n) * (t lt 17n)
-if vecmax((v(clk_s) + v(xdut.halt_now) + v(run)) * win) > half
+let win = (t gt 16.85n) * (t lt 17n)
+if vecmax((v(clk_s) + v(xdut.stopped) + v(run)) * win) > half
   echo "wrong event: arm low did not clear after the third shot"
   let wrong_events = wrong_events + 1
 end

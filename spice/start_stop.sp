@@ -1,5 +1,5 @@
 * Start and stop control
-.subckt start_stop start stop arm ckap ckan ckbp ckbn vbn run runb clk_s stop_out vdd vss
+.subckt start_stop start stop arm halt_phase run runb clk_s stop_out vdd vss
 * start and stop input buffers, the same cells on both paths
 XMsa1p sa1 start vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMsa1n sa1 start vss vss sg13_lv_nmos w=2u l=0.13u
@@ -41,70 +41,84 @@ XMw3p window w2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMw3n window w2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * stop latch, set by a stop edge after launch and held until arm falls
-XMs1n haltb ck_stop sx vss sg13_lv_nmos w=9u l=0.13u ng=3
+XMs1n stopb ck_stop sx vss sg13_lv_nmos w=9u l=0.13u ng=3
 XMs2n sx window sy vss sg13_lv_nmos w=9u l=0.13u ng=3
 XMs3n sy launch vss vss sg13_lv_nmos w=9u l=0.13u ng=3
-XMs4n haltb halt sz vss sg13_lv_nmos w=3u l=0.13u
+XMs4n stopb stopped sz vss sg13_lv_nmos w=3u l=0.13u
 XMs5n sz arm vss vss sg13_lv_nmos w=3u l=0.13u
 XMs1p sp ck_stop vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMs2p sp window vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMs3p sp launch vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMs4p haltb halt sp vdd sg13_lv_pmos w=2u l=0.13u
-XMs5p haltb arm sp vdd sg13_lv_pmos w=2u l=0.13u
-XMhip halt haltb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMhin halt haltb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-
-* halt retimed on the stage-3 clocks, in latches like the prescalers'
-* The master tracks on B and the slave on A, so the halt passes on A's rising edge and run
-* falls at one phase of the ring whatever the stop's phase. The CMOS part above only chooses
-* the lap.
-Xhm halt haltb ckbp ckbn hmp hmn vbn vbn vdd vss mcml_latch
-Xhs hmp hmn ckap ckan hsp hsn vbn vbn vdd vss mcml_latch
-
-* Clear both latches while disarmed, because the halted ring leaves their clocks static and
-* one of them in hold. Off copies on the other outputs balance the loads.
-XMhmclr hmp armb vss vss sg13_lv_nmos w=1u l=0.13u
-XMhmbal hmn vss vss vss sg13_lv_nmos w=1u l=0.13u
-XMhsclr hsp armb vss vss sg13_lv_nmos w=1u l=0.13u
-XMhsbal hsn vss vss vss sg13_lv_nmos w=1u l=0.13u
-
-* retimed halt to CMOS
-* The amplifier is the converter block's, but its output taper is sized for the run driver,
-* because the block's own output stage took 100 ps into this load.
-XMctail ctail vbn vss vss sg13_lv_nmos w=36u l=0.5u ng=6
-XMcinp cmirror hsp ctail vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMcinn camp hsn ctail vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMcmd cmirror cmirror vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-XMcmo camp cmirror vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-XMcbn campb camp vss vss sg13_lv_nmos w=1.4u l=0.13u
-XMcbp campb camp vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMhnn halt_now campb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMhnp halt_now campb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMhbn halt_nowb halt_now vss vss sg13_lv_nmos w=2u l=0.13u
-XMhbp halt_nowb halt_now vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-
-* run drivers
-* run is a NOR of launchb and the retimed halt, one gate after the converter.
-XMr1p rx launchb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XMr2p run halt_now rx vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XMr1n run launchb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMr2n run halt_now vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-XMb1n runb launch bx vss sg13_lv_nmos w=8u l=0.13u ng=4
-XMb2n bx halt_nowb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-XMb1p runb launch vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMb2p runb halt_nowb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMs4p stopb stopped sp vdd sg13_lv_pmos w=2u l=0.13u
+XMs5p stopb arm sp vdd sg13_lv_pmos w=2u l=0.13u
+XMtip stopped stopb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMtin stopped stopb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * sampler clock drivers, from the stop latch in a fanout-of-four taper
 * The latch's own node drives only its inverter, so that a set pulse at the end of the
 * window still flips it.
-XMc1p c1 halt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMc1n c1 halt vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMc1p c1 stopped vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMc1n c1 stopped vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMc2p clk_s c1 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16
 XMc2n clk_s c1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
+* halt phase buffers
+* The converter that makes halt_phase shortens its high phase at the slow corners, so the master
+* takes the long low phase and the slave's pull-down takes halt_phase itself, the earliest edge.
+XMhip hpi halt_phase vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMhin hpi halt_phase vss vss sg13_lv_nmos w=2u l=0.13u
+XMhcp hpc hpi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMhcn hpc hpi vss vss sg13_lv_nmos w=2u l=0.13u
+
+* halt master, open while halt_phase is low, forced clear while disarmed
+* It samples the stop latch's own node, two gates ahead of the sampler clock, to keep the stop's
+* way to the retiming edge short.
+XMhm1n stopb hpi hm vss sg13_lv_nmos w=2u l=0.13u
+XMhm1p stopb hpc hm vdd sg13_lv_pmos w=2u l=0.13u
+XMhclr hm arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMhfp hmf hm vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XMhfn hmf hm vss vss sg13_lv_nmos w=3u l=0.13u
+XMhkp hmk hmf vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMhkn hmk hmf vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMhk1n hmk hpc hm vss sg13_lv_nmos w=0.3u l=0.3u
+XMhk1p hmk hpi hm vdd sg13_lv_pmos w=0.3u l=0.3u
+
+* halt slave, a clocked inverter open while halt_phase is high
+* It takes the master's driven node hmf, because the master node itself sags under the slave's
+* gate coupling at the slow corners. Its output haltb gates the run drivers directly, so run
+* falls three gates after the rising halt_phase edge.
+XMhs1n haltb halt_phase hsx vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMhs2n hsx hmf vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMhs1p haltb hpi hsy vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMhs2p hsy hmf vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMhqp1 hqx haltb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMhqp2 halt armb hqx vdd sg13_lv_pmos w=1u l=0.13u
+XMhqn1 halt haltb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMhqn2 halt armb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Long keeper gates keep the fight short while the two clock phases overlap.
+XMhsp hsf halt vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMhsn hsf halt vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMhs3n hsf hpi haltb vss sg13_lv_nmos w=0.3u l=0.3u
+XMhs3p hsf hpc haltb vdd sg13_lv_pmos w=0.3u l=0.3u
+
+* run drivers, launch gated by the retimed halt
+* runb takes a gate and an open pass gate so that it crosses run near the middle.
+XMr1p1 r1 launch vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMr1p2 r1 haltb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XMr1n1 r1 launch r1x vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMr1n2 r1x haltb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMr2p run r1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMr2n run r1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrb1p1 rb1 launch vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMrb1p2 rb1 haltb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMrb1n1 rb1 launch rbx vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrb1n2 rbx haltb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrbtn rb1 vdd runb vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrbtp rb1 vss runb vdd sg13_lv_pmos w=8u l=0.13u ng=2
+
 * stop copy to the logic
-XMo1p o1 halt vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMo1n o1 halt vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMo1p o1 stopped vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMo1n o1 stopped vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMo2p stop_out o1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMo2n stop_out o1 vss vss sg13_lv_nmos w=1u l=0.13u
 .ends start_stop

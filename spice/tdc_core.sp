@@ -48,8 +48,6 @@ Xtap4 p4 n4 t4p t4n vbn vbp vdda vss tap_buffer
 Xtap5 p5 n5 t5p t5n vbn vbp vdda vss tap_buffer
 
 * dummy tap loads, a converter input's worth of wire each
-Xw0p t0p vss cparasitic c=5f
-Xw0n t0n vss cparasitic c=5f
 Xw1p t1p vss cparasitic c=5f
 Xw1n t1n vss cparasitic c=5f
 Xw2p t2p vss cparasitic c=5f
@@ -85,15 +83,13 @@ Xla1 a1p a1n s_live1 vbna vdda vss mcml2cmos
 Xlb0 b0p b0n s_live2 vbna vdda vss mcml2cmos
 Xlb1 b1p b1n s_live3 vbna vdda vss mcml2cmos
 
-* control, with the halt retimed on the stage-3 clocks
-Xctl start stop arm cap can cbp cbn vbna run runb clk_s stop_out vdda vss start_stop
+* Retime the halt on the falling crossing of the closer's output (phase 6), which lets run fall
+* late in the half-period where the closer's feedback already holds it idle.
+Xhalt t0n t0p halt_phase vbna vdda vss mcml2cmos
+
+Xctl start stop arm halt_phase run runb clk_s stop_out vdda vss start_stop
 
 * estimated wire loads
-* The control's halt latches sit about 20 um from the clock drivers.
-Xwcap cap vss cparasitic c=3f
-Xwcan can vss cparasitic c=3f
-Xwcbp cbp vss cparasitic c=3f
-Xwcbn cbn vss cparasitic c=3f
 Xwclk clk_s vss cparasitic c=20f
 Xwrun run vss cparasitic c=5f
 Xwrunb runb vss cparasitic c=5f
