@@ -183,6 +183,29 @@ def read_codes(data, vdd, settle=2e-9, width=18):
     return results
 
 
+def match_codes(readings, stops, window):
+    """Readings of read_codes grouped by shot, each under the last stop at most window before its valid.
+
+    Returns one list of readings for each stop, and the readings that no stop claims.
+    """
+    stops = np.asarray(stops, dtype=float)
+    if stops.size == 0:
+        raise MeasureError("no stops")
+    if not window > 0:
+        raise MeasureError("window must be positive")
+    if np.any(np.diff(stops) <= window):
+        raise MeasureError("stops are out of order or closer together than the window")
+    matched = [[] for _ in range(stops.size)]
+    strays = []
+    for reading in readings:
+        index = int(np.searchsorted(stops, reading[0], side="left")) - 1
+        if index >= 0 and reading[0] - stops[index] <= window:
+            matched[index].append(reading)
+        else:
+            strays.append(reading)
+    return matched, strays
+
+
 def code_errors(codes, intervals, lsb):
     """Error of each code against the first code plus its interval difference over lsb."""
     if len(codes) != len(intervals) or len(codes) < 2:
