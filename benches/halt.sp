@@ -23,12 +23,10 @@ Xt2 p2 n2 t2p t2n vbn vbp vdd 0 tap_buffer
 Xt3 p3 n3 t3p t3n vbn vbp vdd 0 tap_buffer
 Xt4 p4 n4 t4p t4n vbn vbp vdd 0 tap_buffer
 Xt5 p5 n5 t5p t5n vbn vbp vdd 0 tap_buffer
+Xw0p t0p 0 cparasitic c=5f
+Xw0n t0n 0 cparasitic c=5f
 Xw1p t1p 0 cparasitic c=5f
 Xw1n t1n 0 cparasitic c=5f
-Xw2p t2p 0 cparasitic c=5f
-Xw2n t2n 0 cparasitic c=5f
-Xw3p t3p 0 cparasitic c=5f
-Xw3n t3n 0 cparasitic c=5f
 Xw4p t4p 0 cparasitic c=5f
 Xw4n t4n 0 cparasitic c=5f
 Xw5p t5p 0 cparasitic c=5f
@@ -48,8 +46,17 @@ Xg1 sp sn clk_s g1 gb1 vdd 0 strongarm
 Xg2 sp sn clk_s g2 gb2 vdd 0 strongarm
 Xg3 sp sn clk_s g3 gb3 vdd 0 strongarm
 
-* halt phase, rising at the falling crossing of the closer's output (phase 6)
-Xconv t0n t0p halt_phase vbn vdd 0 mcml2cmos
+* halt phase, rising at the rising crossing of stage 2 (phase 8)
+Xconv t2p t2n halt_phase vbn vdd 0 mcml2cmos
+
+* stage-3 clock drivers, as the core loads the tap
+Xdrva t3p t3n cap can vbn vbp vdd 0 clk_driver
+Xdrvb t3n t3p cbp cbn vbn vbp vdd 0 clk_driver
+* Each output carries the clock inputs of a prescaler's four latches and its wire.
+Xwcap cap 0 cparasitic c=10f
+Xwcan can 0 cparasitic c=10f
+Xwcbp cbp 0 cparasitic c=10f
+Xwcbn cbn 0 cparasitic c=10f
 Xwhp halt_phase 0 cparasitic c=5f
 
 .include spice/start_stop.sp

@@ -102,13 +102,18 @@ Closer node left floating between shots
    after a halt (0.0505 % with the schematic ring, 0.0423 % with the drawn ring, scratch copies
    of the period deck at tt on commit d57eb18 with the closer's nodes saved). While run is low
    the closer's run device is off, and the node between it and the feedback pair (upper) is
-   charged only by the feedback device that is on, near its cut-off, so it never settles. It sits at 1.09 to
-   1.10 V after the operating point and has only reached 0.91 to 0.92 V 75 ns after a halt.
-   Run's rise shares that charge with the closer's tail, so the start kick depends on how long
-   the ring has idled. vbn, vbp, the replica's nodes and every tail node matched within
-   0.2 mV before each start. The fix is a small NMOS from upper to the closer's tail on runb,
-   which holds upper at the tail level while halted, in the closer's netlist and its drawn
-   cell. It is not built yet, so period_shot_difference stays open.
+   charged only by the feedback device that is on, so it sits at 1.09 to 1.10 V after the
+   operating point and at 0.91 to 0.92 V 75 ns after a halt. A 4 um NMOS on runb from upper to
+   the closer's tail was tried (branch work on commit 85a0349, not kept). It held upper at
+   0.551 V before every start, yet the shot difference stayed at 0.043 % at tt and 0.072 % at
+   ss_cold (period bench, extracted ring), so upper was not the cause. The device also drew
+   current through the feedback device that was on while halted, which moved the halted tails
+   (closer 0.344 to 0.404 V, stage 1 0.411 to 0.368 V) and the start kick on vbn, and the
+   period then drifted 0.067 % at tt and 0.059 % at ss_cold. Scratch runs at tt show the fine
+   samplers' input-pair tails, which float while clk_s is low, 0.1 V lower at later starts
+   than after reset, which leaves the pairs further into conduction and loads every phase
+   more. That is a correlation only, and no fix has been simulated, so period_shot_difference
+   stays open.
 
 Replica error at ss_hot
    With a 4 um PMOS mirror the replica OTA's diode took 0.76 V at ss_hot, which left the
@@ -261,6 +266,60 @@ Halt lands early at tt and ff_cold
    switch up to 2.5 LSB later when stop lands on the halt edge. Open: the path must shrink to
    about 130 ps at tt or follow the ring.
 
+Stop lost when it came close to start
+   The stop flop took run_q as its D input, and run_q rose after the stop clock for stops
+   within about 0.17 ns (tt) to 0.25 ns (ss_hot) of start. The ring then ran on, the next
+   start was ignored and the next stop ended that shot. The close_stop bench at tt on commit
+   ``85a0349`` read 8 wrong codes of 12, four of them missing. The stop flop is replaced by a
+   stop latch that a stop edge sets while launch is high, and launch follows start through one
+   gate, because the run flop's master node already holds arm when start rises. A start that
+   was high before arm finds the master holding the low arm and is ignored. The close_stop
+   bench now reads every shot right at tt (stops from 0 to 1 ns after start).
+
+Stop window too short for a stop with start
+   The first window, three small inverters, closed about 40 ps after launch rose when stop and
+   start came together, and the latch node only reached 0.57 V at tt (start_stop bench). The
+   window's middle inverter is now 0.4 um long, and the latch node drives only its own inverter,
+   the sampler clock taper hanging on that inverter. A stop edge up to about 0.1 ns before
+   start at tt is therefore also taken, and its shot reads code 0.
+
+Halt retimed in MCML latches
+   A master and slave MCML latch on the stage-3 clock drivers, with the converter behind them,
+   put 243 ps at tt (342 ps at ss_hot) between the clock edge and run falling, because the
+   conversion now came after the retiming and so added to every halt. The halt bench at tt
+   read 477 to 727 ps from stop to run falling, three crossings of one polarity, and one closer
+   runt, because a halt that reached the master late in its open phase left the slave up to
+   2.5 LSB late. The halt is retimed in the CMOS flop instead, clocked by a converted ring tap,
+   so that the conversion stays off the stop's path. Its master now samples the stop latch's
+   own node.
+
+Deck parameters read in the control block
+   A first draft of the new start_stop deck used the deck's parameters (vdd and the stand-in
+   period) inside .control, where ngspice's control language does not see them. The bench now
+   reads the supply from v(vdd) and the period from the halt_phase edges of its own run.
+
+Halt tap chosen over the corners
+   With the CMOS flop fed from the stop latch, the stop reaches run in 254 ps at tt at the
+   least (halt bench). The tap then sets where run falls against the closer's feedback, and the
+   CMOS delay after the tap moves that point by about 5 LSB from ff_cold to ss_cold. Halt bench
+   runs at tt, ss_cold, ss_hot and ff_cold on the working tree of this change:
+
+   * The closer's falling crossing (phase 6) put run late at ss_cold, where it met the
+     feedback's next rise (closer runts at five of eight stops).
+   * Stage 4's rising crossing (phase 10) gave one runt at ss_cold, for a stop that reached the
+     flop at its edge.
+   * Stage 3's rising crossing (phase 9), with its converter beside the clock drivers, gave at
+     most two crossings everywhere but one partial stage-3 excursion at ss_cold, again for the
+     stop at the flop's edge. The converter also loads the prescalers' tap.
+   * Stage 2's rising crossing (phase 8) gives no runt and no partial excursion at the four
+     corners, and at most two crossings of each polarity except one stop at ss_cold that met
+     the flop's edge and saw three. It is kept.
+
+   A stop at the flop's edge leaves the flop's output up to 2 LSB late, so one stop phase in
+   eight lands outside the spread of the others at every tap. The logic allows three crossings,
+   so the ss_cold case still converts right, but it has no crossing of margin (halt_window in
+   the open list).
+
 Logic and measurement
 ---------------------
 
@@ -404,6 +463,14 @@ open item halt_window covers. The first run of the crossings, on the first-stage
 missed startup at ff, 85 C and 1.08 V (6.98 %, the replica OTA's offset that the 6 um mirror
 removed), lsb_supply at ss with bcs passives (5.31 %) and prescaler_delay at two crossings
 (the bench's fixed periods).
+
+The start and stop control was replaced afterwards (stop latch, halt flop fed from it). Its
+start_stop and halt benches ran again at the six crossings (``signoff sim`` of
+``benches/crossings/crossings.toml`` on the working tree of the control change): no wrong event,
+at most two stage-3 crossings of each polarity, no closer runt and no partial stage-3 excursion
+at every crossing. The tightest halt margin was 0.15 LSB before the feedback's rise at ss
+transistors with bcs passives, and the least stop-to-run delay 181 ps at ff transistors with
+wcs passives.
 
 Stop swept over one period
 --------------------------

@@ -167,16 +167,23 @@ table names: the clean-clone ``.ci/run`` of commit ``591ecb3`` on 2026-12-22 and
    * - 18
      - A stop within about 0.25 ns of start is lost and the next shot reads wrong.
      - serious
-     - Planned: enable the stop flop from the start event itself, so that no stop can come before its own enable.
-     - close_stop bench at tt and ss_hot (project row).
-     - open: the fix and its close_stop bench are not in the converter yet
+     - A stop latch replaces the stop flop. A stop edge sets it while launch is high, and
+       launch follows start through one gate from the run flop's master node.
+     - close_stop bench at tt and ss_hot (project row close_stop_codes); start_stop bench at
+       every corner.
+     - met at tt and ss_hot in signoff sim runs; every stop from 0 to 1 ns after start gives its
+       code
    * - 19
      - A fixed CMOS halt delay against a window that follows rppd spreads about 11 LSB over the
        passive crossings, against a 6 LSB window.
      - serious
-     - Planned: retime the halt in an MCML latch clocked from a ring tap, so that run falls at a fixed phase in LSB.
-     - halt bench at every corner and at the passive crossings.
-     - open: the halt is still the CMOS path; make crossings found 1 closer runt at ss transistors with bcs passives
+     - The halt flop is fed from the stop latch, which shortens the stop's way to the
+       retiming edge, and stays on the stage-2 tap. MCML latches on the stage-3 clocks were
+       tried and put the converter's delay after the retiming (see the design notes).
+     - halt bench at every corner (rows halt_crossings, halt_runts, halt_partials) and at the
+       passive crossings.
+     - open: no runt and at most two crossings except three for one stop phase at ss_cold; the
+       passive crossings have not been run on this control
    * - 20
      - Two of four 1 mV decisions are unfinished at ss_hot.
      - minor

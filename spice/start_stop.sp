@@ -30,9 +30,10 @@ XMl3p launchb run_q ly vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMlip launch launchb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMlin launch launchb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-* stop window, open for three gate delays after the stop edge
+* stop window, open for about 0.2 ns after the stop edge at tt
 * Only a stop edge that meets launch inside this window sets the stop latch, so a stop that is
 * still high from before start never ends the shot, while a stop with or just after start does.
+* A stop edge up to about 0.1 ns before start is also taken, and its shot reads code 0.
 XMw1p w1 ck_stop vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMw1n w1 ck_stop vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMw2p w2 w1 vdd vdd sg13_lv_pmos w=1u l=0.4u
@@ -55,8 +56,8 @@ XMtip stopped stopb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMtin stopped stopb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * sampler clock drivers, from the stop latch in a fanout-of-four taper
-* The latch's own node drives only its inverter, so that a set pulse at the end of the
-* window still flips it.
+* The latch's own node drives only its inverter and the halt master's input, so that a set
+* pulse at the end of the window still flips it.
 XMc1p c1 stopped vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMc1n c1 stopped vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMc2p clk_s c1 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16

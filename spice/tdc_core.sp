@@ -48,10 +48,10 @@ Xtap4 p4 n4 t4p t4n vbn vbp vdda vss tap_buffer
 Xtap5 p5 n5 t5p t5n vbn vbp vdda vss tap_buffer
 
 * dummy tap loads, a converter input's worth of wire each
+Xw0p t0p vss cparasitic c=5f
+Xw0n t0n vss cparasitic c=5f
 Xw1p t1p vss cparasitic c=5f
 Xw1n t1n vss cparasitic c=5f
-Xw2p t2p vss cparasitic c=5f
-Xw2n t2n vss cparasitic c=5f
 Xw4p t4p vss cparasitic c=5f
 Xw4n t4n vss cparasitic c=5f
 Xw5p t5p vss cparasitic c=5f
@@ -83,9 +83,10 @@ Xla1 a1p a1n s_live1 vbna vdda vss mcml2cmos
 Xlb0 b0p b0n s_live2 vbna vdda vss mcml2cmos
 Xlb1 b1p b1n s_live3 vbna vdda vss mcml2cmos
 
-* Retime the halt on the falling crossing of the closer's output (phase 6), which lets run fall
-* late in the half-period where the closer's feedback already holds it idle.
-Xhalt t0n t0p halt_phase vbna vdda vss mcml2cmos
+* Retime the halt on stage 2's rising crossing (phase 8), which lets run fall from about one LSB
+* before to five after the closer's feedback goes low over the corners, and stops the ring within
+* two or three stage-3 crossings of each polarity after stop.
+Xhalt t2p t2n halt_phase vbna vdda vss mcml2cmos
 
 Xctl start stop arm halt_phase run runb clk_s stop_out vdda vss start_stop
 

@@ -25,7 +25,7 @@ ngspice's d_cosim.
                        └ vbn ─► mirror ─ vbna ─► clock drivers, prescalers, converters
 
  start ─► start_stop ─ run/runb ─► ring: closer + 5 mcml_stage ─ ph0..ph5 ─► 6 strongarm ─ fine[5:0] ──────┐
- stop  ─►   │  stop flop, sampler clock, retimed halt  │ every phase: tap_buffer (real on ph2 and ph3)       │
+ stop  ─►   │  stop latch, sampler clock, retimed halt │ every phase: tap_buffer (real on ph2 and ph3)       │
             │                                          ├ ph3 tap ─► clk_driver A ─► prescaler A ─┬► 4 strongarm ─ s_stop ─┤
             │                                          │        └► clk_driver B ─► prescaler B ─┴► 4 mcml2cmos ─ s_live ─┤
             │◄─ halt_phase ◄─ mcml2cmos ◄─ ph2 tap ────┘                                                        │
@@ -128,9 +128,11 @@ offset (`offset_lsb` in the span bench). The replica bias needs about 2 us to se
 power-up, and `rst_n` must be held low for that time, because the logic registers the
 prescalers' start states as it leaves reset.
 
-A stop that comes within about 0.25 ns of its start is lost in this stage: the ring runs on,
-and the next shot reads wrong. Keep the start-to-stop interval above 0.3 ns until this is
-mended (`close_stops` in `signoff/pending`). A shot that starts 80 ns after the end of another
+A stop that comes with its start or any time after it ends the shot. Stops from 0 to about
+0.07 ns after start read code 0 at tt (close_stop bench), because the code's offset is about -2.2 LSB, and the
+codes rise with the stop from there. A stop edge up to about 0.1 ns before start at tt is also
+taken and reads code 0, while an earlier stop, or a stop that is still high when start comes, is
+ignored. A start that is already high when `arm` rises is ignored too. A shot that starts 80 ns after the end of another
 also runs up to 0.077 % slow at ss_cold against the first shot after reset
 (`period_shot_difference`); other spacings have not been run.
 
