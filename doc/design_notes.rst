@@ -302,7 +302,7 @@ Halt tap chosen over the corners
    With the CMOS flop fed from the stop latch, the stop reaches run in 254 ps at tt at the
    least (halt bench). The tap then sets where run falls against the closer's feedback, and the
    CMOS delay after the tap moves that point by about 5 LSB from ff_cold to ss_cold. Halt bench
-   runs at tt, ss_cold, ss_hot and ff_cold on the working tree of this change:
+   runs at tt, ss_cold, ss_hot and ff_cold on the working tree that became commit ``559f131``:
 
    * The closer's falling crossing (phase 6) put run late at ss_cold, where it met the
      feedback's next rise (closer runts at five of eight stops).
@@ -466,7 +466,7 @@ removed), lsb_supply at ss with bcs passives (5.31 %) and prescaler_delay at two
 
 The start and stop control was replaced afterwards (stop latch, halt flop fed from it). Its
 start_stop and halt benches ran again at the six crossings (``signoff sim`` of
-``benches/crossings/crossings.toml`` on the working tree of the control change): no wrong event,
+``benches/crossings/crossings.toml`` on the working tree that became commit ``559f131``): no wrong event,
 at most two stage-3 crossings of each polarity, no closer runt and no partial stage-3 excursion
 at every crossing. The tightest halt margin was 0.15 LSB before the feedback's rise at ss
 transistors with bcs passives, and the least stop-to-run delay 181 ps at ff transistors with

@@ -7,8 +7,8 @@ keeps each failing case, its severity, the fix taken and the test or run that co
 status of *open* means the covering run exists but does not yet pass at every corner, and
 *not run* means the part it needs is a later stage's. A review of the landed first stage added
 cases 14 to 21. The statuses and their figures come from the runs that the README's results
-table names: the clean-clone ``.ci/run`` of commit ``591ecb3`` on 2026-12-22 and the
-``signoff sim`` runs named there.
+table names, the clean-clone ``.ci/run`` of commit ``559f131`` on 2026-12-22, except where a
+status names another run.
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +154,8 @@ table names: the clean-clone ``.ci/run`` of commit ``591ecb3`` on 2026-12-22 and
        the prescaler states take a filtered copy of their own.
      - period bench (project rows period_shot_difference and period_start_states); make
        sweep_stop.
-     - open: shots after a shot run slow against the first (0.043 to 0.051 % at tt, ss_hot and ff_cold,
-       0.077 % at ss_cold); the prescaler state itself moves the period 0.001 %
+     - open: shots after a shot run slow against the first (0.039 to 0.056 % at tt, ss_hot and
+       ff_cold, 0.082 % at ss_cold); the prescaler state itself moves the period 0.001 %
    * - 17
      - The period drifts 0.15 % over the first 60 ns of a shot, so long shots read several LSB
        off.
@@ -171,8 +171,8 @@ table names: the clean-clone ``.ci/run`` of commit ``591ecb3`` on 2026-12-22 and
        launch follows start through one gate from the run flop's master node.
      - close_stop bench at tt and ss_hot (project row close_stop_codes); start_stop bench at
        every corner.
-     - met at tt and ss_hot in signoff sim runs; every stop from 0 to 1 ns after start gives its
-       code
+     - met: every stop from 0 to 1 ns after start gives its code at tt and ss_hot, and the
+       normal shot after them reads right
    * - 19
      - A fixed CMOS halt delay against a window that follows rppd spreads about 11 LSB over the
        passive crossings, against a 6 LSB window.
@@ -182,8 +182,9 @@ table names: the clean-clone ``.ci/run`` of commit ``591ecb3`` on 2026-12-22 and
        tried and put the converter's delay after the retiming (see the design notes).
      - halt bench at every corner (rows halt_crossings, halt_runts, halt_partials) and at the
        passive crossings.
-     - open: no runt and at most two crossings except three for one stop phase at ss_cold; the
-       passive crossings have not been run on this control
+     - open: no runt, no partial excursion and at most two crossings at the corners and at
+       the six range crossings (``signoff sim`` of the crossings configuration on the working
+       tree that became commit ``559f131``), except three for one stop phase in eight at ss_cold
    * - 20
      - Two of four 1 mV decisions are unfinished at ss_hot.
      - minor

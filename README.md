@@ -49,25 +49,22 @@ resistor folded in 15 segments.
 ## Results
 
 The table holds every row of the specification, then the rows that the project adds for its
-own blocks. The figures come from the clean-clone `.ci/run` of commit `591ecb3` on 2026-12-22,
-read from its run folders, except where a row names another run. That CI run read the phase
-margin wrongly (0 and -235 deg from an ill-conditioned AC solution, see the design notes), so
-the phase margin comes from `signoff sim` of the replica_loop bench on commit `18e26b5`, which
-fixed the bench. The worst value over the listed corners is given, with the range where there
-are several. *extracted* means that the drawn ring and replica bias are simulated from their
-extracted netlists, with the other blocks as schematics with estimated wire loads.
+own blocks. The figures come from the clean-clone `.ci/run` of commit `559f131` on 2026-12-22,
+read from its run folders. The worst value over the listed corners is given, with the range
+where there are several. *extracted* means that the drawn ring and replica bias are simulated
+from their extracted netlists, with the other blocks as schematics with estimated wire loads.
 
 | row | limit | figure | corners | source | status |
 |---|---|---|---|---|---|
 | lsb | at most 35 ps | 33.25 ps (27.95 to 33.25) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | lsb_supply | at most 4 % | 2.60 % (2.08 to 2.60) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | lsb_slow (stretch) | at most 25 ps | 33.25 ps (32.40 to 33.25) | ss_cold, ss_hot | extracted | unmet, printed only |
-| function_tt | at most 2 LSB | 0.86 LSB | tt | extracted | met |
-| span_error | at most 2 LSB | 0.57 LSB (0.16 to 0.57) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| full_scale | at least 40 ns | 40.93 ns, no overflow | ff_cold | extracted | met |
-| dnl | at most 0.5 LSB | 0.25 LSB, 20 mismatch samples | tt | extracted | met |
-| power | at most 12 mW | 10.13 mW, logic not included | tt | extracted | met for the transistors |
-| phase_margin | at least 55 deg | 84.8 deg (84.8 to 96.3), commit `18e26b5` | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| function_tt | at most 2 LSB | 0.83 LSB | tt | extracted | met |
+| span_error | at most 2 LSB | 0.55 LSB (0.17 to 0.55) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| full_scale | at least 40 ns | 40.92 ns, no overflow | ff_cold | extracted | met |
+| dnl | at most 0.5 LSB | 0.24 LSB, 20 mismatch samples | tt | extracted | met |
+| power | at most 12 mW | 10.22 mW, logic not included | tt | extracted | met for the transistors |
+| phase_margin | at least 55 deg | 84.8 deg (84.8 to 96.3) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | startup | at most 5 % | 1.25 % (0.14 to 1.25) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | model_agreement | at most 3 % | not measured | | model | open, no model yet |
 | inl (stretch) | at most 1 LSB | not measured | | model | open, no model yet |
@@ -77,29 +74,27 @@ extracted netlists, with the other blocks as schematics with estimated wire load
 | flow_slack_slow | at least 0 ns | not measured | | flow | open, flow not run yet |
 | flow_slack_fast | at least 0 ns | not measured | | flow | open, flow not run yet |
 | tail_margin | at least 0 V | 6.3 mV at ss_hot (6.3 mV to 0.33 V) | tt, ss_cold, ss_hot, ff_cold | extracted | met, thin at ss_hot |
-| dnl_ss_hot | at most 0.5 LSB | 0.18 LSB (0.11 to 0.18), 10 mismatch samples | ss_hot | extracted | met |
-| span_error_mismatch | at most 2 LSB | 0.95 LSB (0.02 to 0.95), 5 mismatch samples | tt | extracted | met |
-| period_shot_difference | at most 0.03 % | 0.077 % at ss_cold (0.043 % tt, 0.046 % ss_hot, 0.051 % ff_cold) | tt, ss_cold, ss_hot, ff_cold | extracted | open |
-| period_drift | at most 0.03 % | 0.008 % (0.004 to 0.008) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| period_start_states | at least 2 | 3 | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| dnl_ss_hot | at most 0.5 LSB | 0.17 LSB (0.10 to 0.17), 10 mismatch samples | ss_hot | extracted | met |
+| span_error_mismatch | at most 2 LSB | 1.17 LSB (0.02 to 1.17), 5 mismatch samples | tt | extracted | met |
+| period_shot_difference | at most 0.03 % | 0.082 % at ss_cold (0.039 % tt, 0.039 % ss_hot, 0.056 % ff_cold) | tt, ss_cold, ss_hot, ff_cold | extracted | open |
+| period_drift | at most 0.03 % | 0.009 % (0.005 to 0.009) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| period_start_states | at least 2 | 2 (2 to 3) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | prescaler_delay | 5.5 to 8.5 LSB | 6.55 to 6.78 LSB | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | converter_duty_low, _high | 40 to 60 % | 52.5 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | sampler_resolution | 0 wrong decisions | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | start_stop_events | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| halt_crossings | at most 3 | 3 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
+| close_stop_codes | 0 wrong codes | 0 | tt, ss_hot | extracted | met |
+| halt_crossings | at most 3 | 3 at ss_cold, 2 at the other corners | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met, no margin at ss_cold |
 | halt_runts | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
+| halt_partials | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
 | stage_delay (mcml_stage) | at most 35 ps | 30.3 ps (25.6 to 30.3) | tt, ss_hot, ff_cold | extracted | met |
 | closer_delay_ratio (mcml_closer) | at most 1.15 | 1.134 (1.122 to 1.134) | tt, ss_hot, ff_cold | extracted | met |
 | ring_lsb (ring) | at most 35 ps | 33.26 ps (27.96 to 33.26) | tt, ss_hot, ff_cold | extracted | met |
 | replica_swing (replica_bias) | at most 2 % | 1.02 % (0.14 to 1.02) | tt, ss_hot, ff_cold | extracted | met |
 
-The period rows at ss_cold and ss_hot come from the clean-clone CI run, which finished those
-two corners of the period bench last of all. Those at tt and ff_cold come from `signoff sim`
-runs of the period bench with short shots of 19 and 21 ns: tt on the circuit of commit
-`64c764d` and ff_cold on that of `5a8ee8e` (the closer's run device at 44 um). An earlier
-`signoff sim` run at ss_cold with those short shots read 0.28 % from a 48-period window. The drawn blocks pass DRC and LVS
-in their own configurations, with 290 fF of extracted wiring in the ring against a goal of at
+The drawn blocks pass DRC and LVS
+in their own configurations, with 293 fF of extracted wiring in the ring against a goal of at
 most 320 fF. The extracted ring is 17 to 21 % slower than the schematic ring with the same
 phase runs (`signoff sim ring --schematic` on commit `18e26b5`: 25.21, 26.97, 27.52 and
 23.64 ps at tt, ss_cold, ss_hot and ff_cold).
@@ -129,12 +124,15 @@ power-up, and `rst_n` must be held low for that time, because the logic register
 prescalers' start states as it leaves reset.
 
 A stop that comes with its start or any time after it ends the shot. Stops from 0 to about
-0.07 ns after start read code 0 at tt (close_stop bench), because the code's offset is about -2.2 LSB, and the
-codes rise with the stop from there. A stop edge up to about 0.1 ns before start at tt is also
-taken and reads code 0, while an earlier stop, or a stop that is still high when start comes, is
-ignored. A start that is already high when `arm` rises is ignored too. A shot that starts 80 ns after the end of another
-also runs up to 0.077 % slow at ss_cold against the first shot after reset
-(`period_shot_difference`); other spacings have not been run.
+0.07 ns after start read code 0 at tt (close_stop bench), because the code's offset is about
+-2.2 LSB, and the codes rise with the stop from there. A stop that is still high when start
+comes, or one 1 ns before start, is ignored, and so is a start that is already high when `arm`
+rises (start_stop bench). The stop latch's window stays open for about 0.2 ns after a stop
+edge at tt, so from the node timings of that bench a stop edge up to about 0.1 ns before start
+is also taken and reads code 0. No bench applies such a stop yet.
+
+A shot that starts 80 ns after the end of another runs up to 0.082 % slow at ss_cold against
+the first shot after reset (`period_shot_difference`). Other spacings have not been run.
 
 ## Use
 
@@ -193,27 +191,27 @@ Two longer runs stay outside CI, and their results are recorded in `doc/design_n
 `make test` prints these times after the sign-off run, which ends with the line
 `SIGNOFF OPEN bodring (not signed off)` while rows in `signoff/pending` stay open. The figures
 below are wall minutes per bench, summed over its runs, from the clean-clone `.ci/run` of
-commit `a521da9` (empty HOME, 8 cores, one one-minute bench run beside it). Each run is one ngspice thread,
-and signoff runs benches side by side on the 8 cores. The whole `.ci/run` took 65.5 minutes,
-35.5 minutes over the 30 minutes aimed at. The period bench is the one over: its four runs
-took 29 to 42 minutes each (42 at ff_cold), and the sign-off could not end before the last of
-them.
+commit `559f131` (empty HOME, 8 cores, nothing else running). Each run is one ngspice thread,
+and signoff runs benches side by side on the 8 cores. The whole `.ci/run` took 53.8 minutes,
+23.8 minutes over the 30 minutes aimed at. The period bench is the one over: its four runs
+take about 29 minutes each on average, and the sign-off cannot end before the last of them.
 
 | bench | runs | minutes |
 |---|---|---|
-| period | 4 | 137.1 |
-| fine_dnl | 30 | 100.1 |
-| span | 9 | 60.3 |
-| prescaler | 4 | 29.1 |
-| halt | 4 | 19.2 |
-| shots | 1 | 17.8 |
-| ring_supply | 4 | 15.5 |
-| full_scale | 1 | 9.1 |
-| ring | 4 | 7.4 |
-| start_stop | 4 | 2.3 |
-| startup | 4 | 0.8 |
+| period | 4 | 114.2 |
+| fine_dnl | 30 | 81.5 |
+| span | 9 | 48.5 |
+| close_stop | 2 | 29.2 |
+| prescaler | 4 | 23.7 |
+| halt | 4 | 16.0 |
+| shots | 1 | 13.2 |
+| ring_supply | 4 | 11.9 |
+| full_scale | 1 | 6.5 |
+| ring | 4 | 6.0 |
+| start_stop | 4 | 3.8 |
+| startup | 4 | 0.7 |
 | logic | 1 | 0.6 |
 | mcml2cmos | 4 | 0.4 |
 | strongarm | 4 | 0.2 |
 | replica_loop | 4 | 0.1 |
-| total | 82 | 400.2 |
+| total | 84 | 356.4 |
