@@ -112,8 +112,19 @@ Closer node left floating between shots
    period then drifted 0.067 % at tt and 0.059 % at ss_cold. Scratch runs at tt show the fine
    samplers' input-pair tails, which float while clk_s is low, 0.1 V lower at later starts
    than after reset, which leaves the pairs further into conduction and loads every phase
-   more. That is a correlation only, and no fix has been simulated, so period_shot_difference
-   stays open.
+   more.
+
+Fine samplers' floating tails slowed later shots
+   The StrongARM tail node floats while the sampler clock is low. After a decision it starts
+   near ground and recharges through the input pair over tens of ns, so at the next start the
+   pairs still conduct and load every ring phase with more gate capacitance than after reset.
+   A 0.5 um PMOS that precharges the tail to vdd while the clock is low (commit ``3615496`` on
+   branch sampler-tail, on top of ``dff62d9``) puts the pairs at cut-off before every
+   start. The period bench then read a shot difference of 0.0013 % at tt and 0.0043 % at
+   ss_cold (against 0.039 % and 0.082 % without it) and a drift of 0.004 % and 0.006 %, and the
+   strongarm bench still resolved every 1 mV decision at tt and ss_hot (``signoff sim`` runs of
+   that branch). The other benches and corners have not been run with it, so it is not in the
+   circuit yet, and period_shot_difference stays open until it is.
 
 Replica error at ss_hot
    With a 4 um PMOS mirror the replica OTA's diode took 0.76 V at ss_hot, which left the

@@ -155,7 +155,9 @@ status names another run.
      - period bench (project rows period_shot_difference and period_start_states); make
        sweep_stop.
      - open: shots after a shot run slow against the first (0.039 to 0.056 % at tt, ss_hot and
-       ff_cold, 0.082 % at ss_cold); the prescaler state itself moves the period 0.001 %
+       ff_cold, 0.082 % at ss_cold). The cause is the samplers' floating tails, and a tail
+       precharge gave 0.0013 % at tt and 0.0043 % at ss_cold in ``signoff sim`` runs of a
+       branch that is not in the circuit yet
    * - 17
      - The period drifts 0.15 % over the first 60 ns of a shot, so long shots read several LSB
        off.
