@@ -165,7 +165,7 @@ status names another run.
      - A 3.4 fF capacitor from run to vbn returns the charge that the tails' drains pull from
        vbn when the ring starts.
      - period bench, 210 ns shot (project row period_drift).
-     - met: drift 0.004 to 0.008 % at the four corners
+     - met: drift 0.005 to 0.009 % at the four corners
    * - 18
      - A stop within about 0.25 ns of start is lost and the next shot reads wrong.
      - serious
