@@ -493,7 +493,7 @@ monotonically in steps of 0 or 1 LSB at both corners (tt: 64 to 78 over 13.8 LSB
 1 LSB five times in one period. The two runs took 101 CPU minutes.
 
 It ran again on the circuit of commit ``559f131`` (the stop latch and the halt flop fed from
-it), from the tree of commit ``742eca9``. The codes again rose monotonically in steps of 0 or
+it), from the tree of commit ``dff62d9``. The codes again rose monotonically in steps of 0 or
 1 LSB (tt: 64 to 78 over 13.8 LSB of stop, LSB 29.94 ps; ss_hot: 59 to 71 over 12.5 LSB, LSB
 32.99 ps). The two runs took 75.3 minutes, summed.
 
