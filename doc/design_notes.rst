@@ -304,6 +304,18 @@ Halt retimed in MCML latches
    so that the conversion stays off the stop's path. Its master now samples the stop latch's
    own node.
 
+Closer load in the control bench stopped the run
+   The first start_stop deck held the closer's feedback inputs with bare voltage sources, and
+   the transient aborted at 15.6 ns at tt with a time step too small on that source. The
+   sources now drive the closer through 50 ohm, as the bench's other sources do.
+
+Clear of the MCML halt latches slow at the slow corners
+   In the MCML latch attempt, the latches' clear devices and runb's driver were too weak: at
+   ss_hot and ss_cold the halt and run were not yet clear 0.6 ns after arm fell (start_stop
+   bench), and runb rose to only 0.7 V 80 ps after run fell at tt. That design was not kept.
+   With the CMOS flop the bench checks the clear 0.85 to 0.95 ns after arm falls, within the
+   same 0.9 ns the earlier bench used, because the logic rearms no sooner than 20 ns later.
+
 Deck parameters read in the control block
    A first draft of the new start_stop deck used the deck's parameters (vdd and the stand-in
    period) inside .control, where ngspice's control language does not see them. The bench now

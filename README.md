@@ -128,8 +128,9 @@ A stop that comes with its start or any time after it ends the shot. Stops from 
 -2.2 LSB, and the codes rise with the stop from there. A stop that is still high when start
 comes, or one 1 ns before start, is ignored, and so is a start that is already high when `arm`
 rises (start_stop bench). The stop latch's window stays open for about 0.2 ns after a stop
-edge at tt, so from the node timings of that bench a stop edge up to about 0.1 ns before start
-is also taken and reads code 0. No bench applies such a stop yet.
+edge at tt, so from the node timings of that bench (a `signoff sim` run at tt on the working
+tree that became commit `559f131`) a stop edge up to about 0.1 ns before start is also taken
+and reads code 0. No bench applies such a stop yet.
 
 A shot that starts 80 ns after the end of another runs up to 0.082 % slow at ss_cold against
 the first shot after reset (`period_shot_difference`). Other spacings have not been run.
