@@ -19,6 +19,12 @@ XMrxp xp clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMrdp dp clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMrdn dn clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* Precharge the tail too, because a floating tail left near ground by the last decision
+* recharges through the input pair over tens of ns, and the pair's gate load on the ring
+* phases then depends on the time since the last shot. With the tail at vdd the pair is cut
+* off before every start. The narrow device adds about 1 fF to the tail.
+XMrt tail clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
 * Short xn to xp during reset, because the pair's overlap capacitance kicks the node that stayed
 * high about 0.1 V above vdd while the other recovers, and the precharge alone left 1.5 mV of the
 * last decision at the next edge at ss_hot, enough to overturn a 1 mV input. At 1 um it leaves 2 uV
