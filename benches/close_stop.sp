@@ -1,54 +1,54 @@
 bodring close stops, stop from 0 to 1 ns after start
 .include spice/tdc_core.sp
+.include spice/phase_load.sp
 .include spice/ring.sp
 .include spice/prescaler.sp
 .include benches/converter.inc
 
-* Ramp the supply from zero and hold reset for 2 us after it, because the replica bias
-* needs that long to settle before the logic registers the prescalers' start states.
-Vdd vdda 0 pwl(0 0 1u {vdd})
+* supply
+Vdd vdda 0 {vdd}
 
-* readout clock from 2.9 us, reset released at 3 us
-Vclk clk_source 0 pulse(0 {vdd} 2.9u 30p 30p 2.47n 5n)
+* 200 MHz readout clock, reset released after 10 ns
+Vclk clk_source 0 pulse(0 {vdd} 2.5n 30p 30p 2.47n 5n)
 Rclk clk_source clk 50
-Vrst rst_source 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0 3u 0 3.00003u {vdd})
+Vrst rst_source 0 pwl(0 0 10n 0 10.03n {vdd})
 Rrst rst_source rst_n 50
 
-* A start every 70 ns from 3.04 us, 50 ohm sources with 30 ps edges. The logic rearms about
+* A start every 70 ns from 40 ns, 50 ohm sources with 30 ps edges. The logic rearms about
 * 60 ns after a stop, so each start finds arm high. Shots in order:
 *   3 ns reference
 *   0, 25, 50, 100, 150, 200, 250, 300, 500 ps and 1 ns, stop rising with or after start
 *   2.5 ns normal shot
 *   a last start with no stop, whose ring gives the LSB
-Vstart start_source 0 pwl(0 0 3.04u 0 3.04003u {vdd} 3.045u {vdd} 3.04503u 0
-+ 3.11u 0 3.11003u {vdd} 3.115u {vdd} 3.11503u 0
-+ 3.18u 0 3.18003u {vdd} 3.185u {vdd} 3.18503u 0
-+ 3.25u 0 3.25003u {vdd} 3.255u {vdd} 3.25503u 0
-+ 3.32u 0 3.32003u {vdd} 3.325u {vdd} 3.32503u 0
-+ 3.39u 0 3.39003u {vdd} 3.395u {vdd} 3.39503u 0
-+ 3.46u 0 3.46003u {vdd} 3.465u {vdd} 3.46503u 0
-+ 3.53u 0 3.53003u {vdd} 3.535u {vdd} 3.53503u 0
-+ 3.60u 0 3.60003u {vdd} 3.605u {vdd} 3.60503u 0
-+ 3.67u 0 3.67003u {vdd} 3.675u {vdd} 3.67503u 0
-+ 3.74u 0 3.74003u {vdd} 3.745u {vdd} 3.74503u 0
-+ 3.81u 0 3.81003u {vdd} 3.815u {vdd} 3.81503u 0
-+ 3.88u 0 3.88003u {vdd} 3.885u {vdd} 3.88503u 0)
+Vstart start_source 0 pwl(0 0 40n 0 40.03n {vdd} 45n {vdd} 45.03n 0
++ 110n 0 110.03n {vdd} 115n {vdd} 115.03n 0
++ 180n 0 180.03n {vdd} 185n {vdd} 185.03n 0
++ 250n 0 250.03n {vdd} 255n {vdd} 255.03n 0
++ 320n 0 320.03n {vdd} 325n {vdd} 325.03n 0
++ 390n 0 390.03n {vdd} 395n {vdd} 395.03n 0
++ 460n 0 460.03n {vdd} 465n {vdd} 465.03n 0
++ 530n 0 530.03n {vdd} 535n {vdd} 535.03n 0
++ 600n 0 600.03n {vdd} 605n {vdd} 605.03n 0
++ 670n 0 670.03n {vdd} 675n {vdd} 675.03n 0
++ 740n 0 740.03n {vdd} 745n {vdd} 745.03n 0
++ 810n 0 810.03n {vdd} 815n {vdd} 815.03n 0
++ 880n 0 880.03n {vdd} 885n {vdd} 885.03n 0)
 Rstart start_source start 50
-Vstop stop_source 0 pwl(0 0 3.043u 0 3.04303u {vdd} 3.048u {vdd} 3.04803u 0
-+ 3.11u 0 3.11003u {vdd} 3.115u {vdd} 3.11503u 0
-+ 3.180025u 0 3.180055u {vdd} 3.185025u {vdd} 3.185055u 0
-+ 3.25005u 0 3.25008u {vdd} 3.25505u {vdd} 3.25508u 0
-+ 3.3201u 0 3.32013u {vdd} 3.3251u {vdd} 3.32513u 0
-+ 3.39015u 0 3.39018u {vdd} 3.39515u {vdd} 3.39518u 0
-+ 3.4602u 0 3.46023u {vdd} 3.4652u {vdd} 3.46523u 0
-+ 3.53025u 0 3.53028u {vdd} 3.53525u {vdd} 3.53528u 0
-+ 3.6003u 0 3.60033u {vdd} 3.6053u {vdd} 3.60533u 0
-+ 3.6705u 0 3.67053u {vdd} 3.6755u {vdd} 3.67553u 0
-+ 3.741u 0 3.74103u {vdd} 3.746u {vdd} 3.74603u 0
-+ 3.8125u 0 3.81253u {vdd} 3.8175u {vdd} 3.81753u 0)
+Vstop stop_source 0 pwl(0 0 43n 0 43.03n {vdd} 48n {vdd} 48.03n 0
++ 110n 0 110.03n {vdd} 115n {vdd} 115.03n 0
++ 180.025n 0 180.055n {vdd} 185.025n {vdd} 185.055n 0
++ 250.05n 0 250.08n {vdd} 255.05n {vdd} 255.08n 0
++ 320.1n 0 320.13n {vdd} 325.1n {vdd} 325.13n 0
++ 390.15n 0 390.18n {vdd} 395.15n {vdd} 395.18n 0
++ 460.2n 0 460.23n {vdd} 465.2n {vdd} 465.23n 0
++ 530.25n 0 530.28n {vdd} 535.25n {vdd} 535.28n 0
++ 600.3n 0 600.33n {vdd} 605.3n {vdd} 605.33n 0
++ 670.5n 0 670.53n {vdd} 675.5n {vdd} 675.53n 0
++ 741n 0 741.03n {vdd} 746n {vdd} 746.03n 0
++ 812.5n 0 812.53n {vdd} 817.5n {vdd} 817.53n 0)
 Rstop stop_source stop 50
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_vecnames
 set wr_singlescale
@@ -57,13 +57,13 @@ save v(valid) v(overflow) v(stop) v(xcore.p3) v(xcore.n3) v(code0) v(code1) v(co
 + v(code15) v(code16) v(code17)
 
 * End 23 ns after the last start, before any stop, so that shot gives no code to match.
-tran 100p 3.903u
+tran 100p 903n
 echo "close_stop bench: transient done"
 
 * ring period over fifty cycles of the last start
 let d3 = v(xcore.p3) - v(xcore.n3)
-meas tran tfirst when d3=0 rise=2 td=3.88u
-meas tran tlast when d3=0 rise=52 td=3.88u
+meas tran tfirst when d3=0 rise=2 td=880n
+meas tran tlast when d3=0 rise=52 td=880n
 let lsb_ps = (tlast - tfirst) / 600 * 1e12
 print lsb_ps
 

@@ -1,82 +1,62 @@
 bodring fine-stage DNL, ring crossings and sampler offsets
-* supplies and bias
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 50u
-Xbias ibias vbn vbp vbp vdd 0 replica_bias
-
-* run for two periods and a half, then halt the ring
-Vrun runs 0 pwl(0 0 0.3n 0 0.33n {vdd} 3n {vdd} 3.03n 0)
-Vrunb runbs 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0 3n 0 3.03n {vdd})
-Rrun runs run 50
-Rrunb runbs runb 50
+.include spice/tdc_core.sp
+.include spice/phase_load.sp
 .include spice/ring.sp
-Xring run runb p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 vbn vbp vdd 0 ring
+.include spice/prescaler.sp
+.include benches/ring_fixture.inc
 
-* phase loads, one tap buffer and one sampler each
-Xt0 p0 n0 t0p t0n vbn vbp vdd 0 tap_buffer
-Xt1 p1 n1 t1p t1n vbn vbp vdd 0 tap_buffer
-Xt2 p2 n2 t2p t2n vbn vbp vdd 0 tap_buffer
-Xt3 p3 n3 t3p t3n vbn vbp vdd 0 tap_buffer
-Xt4 p4 n4 t4p t4n vbn vbp vdd 0 tap_buffer
-Xt5 p5 n5 t5p t5n vbn vbp vdd 0 tap_buffer
-Vhold hold 0 0
-Xa0 p0 n0 hold qa0 qba0 vdd 0 strongarm
-Xa1 p1 n1 hold qa1 qba1 vdd 0 strongarm
-Xa2 p2 n2 hold qa2 qba2 vdd 0 strongarm
-Xa3 p3 n3 hold qa3 qba3 vdd 0 strongarm
-Xa4 p4 n4 hold qa4 qba4 vdd 0 strongarm
-Xa5 p5 n5 hold qa5 qba5 vdd 0 strongarm
-
-* phase runs to taps and samplers
-* Each run is about 30 um of 0.2 um Metal4 and Metal3, 1 um from its partner, from the phase
-* pin out of the ring's edge to a tap buffer and a sampler beside it, and the kit's extraction
-* capacitances put it at 4.8 fF with the partner's coupling counted twice.
-Xwph0p p0 0 cparasitic c=5f
-Xwph0n n0 0 cparasitic c=5f
-Xwph1p p1 0 cparasitic c=5f
-Xwph1n n1 0 cparasitic c=5f
-Xwph2p p2 0 cparasitic c=5f
-Xwph2n n2 0 cparasitic c=5f
-Xwph3p p3 0 cparasitic c=5f
-Xwph3n n3 0 cparasitic c=5f
-Xwph4p p4 0 cparasitic c=5f
-Xwph4n n4 0 cparasitic c=5f
-Xwph5p p5 0 cparasitic c=5f
-Xwph5n n5 0 cparasitic c=5f
-
-* Six more samplers of the same cell take a slow differential ramp, because the ring's own
+* Six more samplers of the same cell take a differential input each, because the ring's own
 * samplers cannot be driven apart from the ring. Their offsets stand for the ring samplers'.
-.param ramp_start=3.5n ramp_stop=103.5n ramp_from=-0.05 ramp_to=0.05
-Vdiff diff 0 pwl(0 {ramp_from} {ramp_start} {ramp_from} {ramp_stop} {ramp_to})
-Binp rps 0 v = {vdd} - 0.2 + v(diff) / 2
-Binn rns 0 v = {vdd} - 0.2 - v(diff) / 2
-Rrp rps rp 50
-Rrn rns rn 50
-Vclk clks 0 pulse(0 {vdd} 4n 30p 30p 0.47n 1n)
+.param vin0=0 vin1=0 vin2=0 vin3=0 vin4=0 vin5=0 clock_at=4n
+Vinp0 rps0 0 {vdd - 0.2 + vin0 / 2}
+Vinn0 rns0 0 {vdd - 0.2 - vin0 / 2}
+Rinp0 rps0 rp0 50
+Rinn0 rns0 rn0 50
+Vinp1 rps1 0 {vdd - 0.2 + vin1 / 2}
+Vinn1 rns1 0 {vdd - 0.2 - vin1 / 2}
+Rinp1 rps1 rp1 50
+Rinn1 rns1 rn1 50
+Vinp2 rps2 0 {vdd - 0.2 + vin2 / 2}
+Vinn2 rns2 0 {vdd - 0.2 - vin2 / 2}
+Rinp2 rps2 rp2 50
+Rinn2 rns2 rn2 50
+Vinp3 rps3 0 {vdd - 0.2 + vin3 / 2}
+Vinn3 rns3 0 {vdd - 0.2 - vin3 / 2}
+Rinp3 rps3 rp3 50
+Rinn3 rns3 rn3 50
+Vinp4 rps4 0 {vdd - 0.2 + vin4 / 2}
+Vinn4 rns4 0 {vdd - 0.2 - vin4 / 2}
+Rinp4 rps4 rp4 50
+Rinn4 rns4 rn4 50
+Vinp5 rps5 0 {vdd - 0.2 + vin5 / 2}
+Vinn5 rns5 0 {vdd - 0.2 - vin5 / 2}
+Rinp5 rps5 rp5 50
+Rinn5 rns5 rn5 50
+Vclk clks 0 pulse(0 {vdd} {clock_at} 30p 30p 10n 20n)
 Rclk clks clk 50
-Xo0 rp rn clk q0 qb0 vdd 0 strongarm
-Xo1 rp rn clk q1 qb1 vdd 0 strongarm
-Xo2 rp rn clk q2 qb2 vdd 0 strongarm
-Xo3 rp rn clk q3 qb3 vdd 0 strongarm
-Xo4 rp rn clk q4 qb4 vdd 0 strongarm
-Xo5 rp rn clk q5 qb5 vdd 0 strongarm
+Xo0 rp0 rn0 clk q0 qb0 vdd 0 strongarm
+Xo1 rp1 rn1 clk q1 qb1 vdd 0 strongarm
+Xo2 rp2 rn2 clk q2 qb2 vdd 0 strongarm
+Xo3 rp3 rn3 clk q3 qb3 vdd 0 strongarm
+Xo4 rp4 rn4 clk q4 qb4 vdd 0 strongarm
+Xo5 rp5 rn5 clk q5 qb5 vdd 0 strongarm
 
 .option method=gear reltol=1e-4
 .control
-save v(vdd) v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(p5) v(n5) v(q0) v(q1) v(q2)
-+ v(q3) v(q4) v(q5)
+save v(vdd) v(xcore.p0) v(xcore.n0) v(xcore.p1) v(xcore.n1) v(xcore.p2) v(xcore.n2) v(xcore.p3) v(xcore.n3)
++ v(xcore.p4) v(xcore.n4) v(xcore.p5) v(xcore.n5)
 
-* Take the crossings from a short run with fine steps. The long ramp run needs a 20 ps step
-* limit to finish, and that stretches the ring's period by about 4 %.
-tran 0.5p 2.5n
+* Take the crossings from a short run with fine steps, because a 20 ps step limit stretches the
+* ring's period by about 4 %. A 1 ps limit reads the period within 0.014 % of a 0.1 ps one.
+tran 1p 2.5n
 
 * crossings of the third period, falls then rises, with their slopes
-let d0 = v(p0) - v(n0)
-let d1 = v(p1) - v(n1)
-let d2 = v(p2) - v(n2)
-let d3 = v(p3) - v(n3)
-let d4 = v(p4) - v(n4)
-let d5 = v(p5) - v(n5)
+let d0 = v(xcore.p0) - v(xcore.n0)
+let d1 = v(xcore.p1) - v(xcore.n1)
+let d2 = v(xcore.p2) - v(xcore.n2)
+let d3 = v(xcore.p3) - v(xcore.n3)
+let d4 = v(xcore.p4) - v(xcore.n4)
+let d5 = v(xcore.p5) - v(xcore.n5)
 meas tran tfall0 when d0=0 fall=3
 meas tran tfall1 when d1=0 fall=3
 meas tran tfall2 when d2=0 fall=3
@@ -109,16 +89,72 @@ meas tran srise3 find slope3 at=trise3
 meas tran srise4 find slope4 at=trise4
 meas tran srise5 find slope5 at=trise5
 
-* ramps, from a second run
-tran 1p 106n 0 20p
+* Search each sampler's offset over +-50 mV by successive approximation, one decision of all six
+* samplers a run, with the ring idle. Each run starts from the operating point with the clock low
+* for 0.5 ns, so every decision starts from a full reset.
+* Read the outputs 2 ns after the clock edge, because a decision grows slower as the search closes
+* in. Close to the threshold it takes up to 1.1 ns at ss_hot, and 1.5 ns on the nominal circuit's
+* zero input.
+echo "fine_dnl: crossings done, searching sampler offsets"
+option noinit
+alterparam ring_on=0
+alterparam clock_at=0.5n
 
-* first high decision of each ramp sampler
-let half = v(vdd)[0] / 2
-meas tran tdecide0 when v(q0)=half rise=1 td=10n
-meas tran tdecide1 when v(q1)=half rise=1 td=10n
-meas tran tdecide2 when v(q2)=half rise=1 td=10n
-meas tran tdecide3 when v(q3)=half rise=1 td=10n
-meas tran tdecide4 when v(q4)=half rise=1 td=10n
-meas tran tdecide5 when v(q5)=half rise=1 td=10n
+* Keep the search vectors in the constant plot, because each run makes a new current plot.
+setplot const
+let low = vector(6) * 0 - 0.05
+let high = vector(6) * 0 + 0.05
+let unfinished_decisions = 0
+let step = 0
+while step < 8
+  let middle = (low + high) / 2
+  foreach k 0 1 2 3 4 5
+    let value = middle[$k]
+    alterparam vin$k=$&value
+  end
+  reset
+  save v(vdd) v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5)
+  save v(xo0.yn) v(xo0.yp) v(xo1.yn) v(xo1.yp) v(xo2.yn) v(xo2.yp) v(xo3.yn) v(xo3.yp)
+  save v(xo4.yn) v(xo4.yp) v(xo5.yn) v(xo5.yp)
+  tran 2p 2.5n 0 20p
+
+  * Take each decision from the buffers after the regenerative pair, and count one that has not
+  * reached full swing or that the latch did not follow. The latch alone may show full swing from
+  * its operating point before any decision.
+  let last = length(time) - 1
+  let full = 0.9 * v(vdd)[0]
+  if time[last] < 2.49n
+    let unfinished_decisions = unfinished_decisions + 6
+  end
+  let decision = vector(6)
+  let decision[0] = v(xo0.yn)[last] - v(xo0.yp)[last]
+  let decision[1] = v(xo1.yn)[last] - v(xo1.yp)[last]
+  let decision[2] = v(xo2.yn)[last] - v(xo2.yp)[last]
+  let decision[3] = v(xo3.yn)[last] - v(xo3.yp)[last]
+  let decision[4] = v(xo4.yn)[last] - v(xo4.yp)[last]
+  let decision[5] = v(xo5.yn)[last] - v(xo5.yp)[last]
+  foreach k 0 1 2 3 4 5
+    let latched = v(q$k)[last] - v(qb$k)[last]
+    if (abs(decision[$k]) < full) | (decision[$k] * latched <= 0)
+      let unfinished_decisions = unfinished_decisions + 1
+    end
+    if decision[$k] > 0
+      let high[$k] = middle[$k]
+    else
+      let low[$k] = middle[$k]
+    end
+  end
+  let step = step + 1
+  echo "fine_dnl: search step $&step of 8 done"
+end
+
+* final brackets, high decision at the top of each
+foreach k 0 1 2 3 4 5
+  let search_low$k = low[$k]
+  let search_high$k = high[$k]
+  print search_low$k
+  print search_high$k
+end
+print unfinished_decisions
 .endc
 .end

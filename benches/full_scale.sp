@@ -1,5 +1,6 @@
 bodring full scale, one 41 ns shot
 .include spice/tdc_core.sp
+.include spice/phase_load.sp
 .include spice/ring.sp
 .include spice/prescaler.sp
 .include benches/converter.inc
@@ -21,7 +22,7 @@ Rstart start_source start 50
 Vstop stop_source 0 pwl(0 0 81n 0 81.03n {vdd} 86n {vdd} 86.03n 0)
 Rstop stop_source stop 50
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_vecnames
 set wr_singlescale

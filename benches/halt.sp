@@ -1,10 +1,13 @@
 bodring ring halt after stop
+.include spice/tdc_core.sp
+.include spice/phase_load.sp
+.include spice/ring.sp
+.include spice/prescaler.sp
 .param stop_delay = 1.5n
 
 * supplies and bias
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
-Xbias ibias vbn vbp vbp vdd 0 replica_bias
 
 * arm from 0.5 ns, start at 2 ns, stop at 2 ns plus stop_delay
 Varm sarm 0 pwl(0 0 0.5n 0 0.53n {vdd})
@@ -14,61 +17,14 @@ Rstart sstart start 50
 Vstop sstop 0 pwl(0 0 {2n+stop_delay} 0 {2.03n+stop_delay} {vdd})
 Rstop sstop stop 50
 
-* ring with a tap buffer and a sampler on every phase
-.include spice/ring.sp
-Xring run runb p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 vbn vbp vdd 0 ring
-Xt0 p0 n0 t0p t0n vbn vbp vdd 0 tap_buffer
-Xt1 p1 n1 t1p t1n vbn vbp vdd 0 tap_buffer
-Xt2 p2 n2 t2p t2n vbn vbp vdd 0 tap_buffer
-Xt3 p3 n3 t3p t3n vbn vbp vdd 0 tap_buffer
-Xt4 p4 n4 t4p t4n vbn vbp vdd 0 tap_buffer
-Xt5 p5 n5 t5p t5n vbn vbp vdd 0 tap_buffer
-Xw0p t0p 0 cparasitic c=5f
-Xw0n t0n 0 cparasitic c=5f
-Xw1p t1p 0 cparasitic c=5f
-Xw1n t1n 0 cparasitic c=5f
-Xw4p t4p 0 cparasitic c=5f
-Xw4n t4n 0 cparasitic c=5f
-Xw5p t5p 0 cparasitic c=5f
-Xw5n t5n 0 cparasitic c=5f
-Xf0 p0 n0 clk_s f0 fb0 vdd 0 strongarm
-Xf1 p1 n1 clk_s f1 fb1 vdd 0 strongarm
-Xf2 p2 n2 clk_s f2 fb2 vdd 0 strongarm
-Xf3 p3 n3 clk_s f3 fb3 vdd 0 strongarm
-Xf4 p4 n4 clk_s f4 fb4 vdd 0 strongarm
-Xf5 p5 n5 clk_s f5 fb5 vdd 0 strongarm
-
-* the four prescaler-state samplers, here on fixed levels
-Vsp sp 0 {vdd-0.15}
-Vsn sn 0 {vdd-0.2}
-Xg0 sp sn clk_s g0 gb0 vdd 0 strongarm
-Xg1 sp sn clk_s g1 gb1 vdd 0 strongarm
-Xg2 sp sn clk_s g2 gb2 vdd 0 strongarm
-Xg3 sp sn clk_s g3 gb3 vdd 0 strongarm
-
-* halt phase, rising at the rising crossing of stage 2 (phase 8)
-Xconv t2p t2n halt_phase vbn vdd 0 mcml2cmos
-
-* stage-3 clock drivers, as the core loads the tap
-Xdrva t3p t3n cap can vbn vbp vdd 0 clk_driver
-Xdrvb t3n t3p cbp cbn vbn vbp vdd 0 clk_driver
-* Each output carries the clock inputs of a prescaler's four latches and its wire.
-Xwcap cap 0 cparasitic c=10f
-Xwcan can 0 cparasitic c=10f
-Xwcbp cbp 0 cparasitic c=10f
-Xwcbn cbn 0 cparasitic c=10f
-Xwhp halt_phase 0 cparasitic c=5f
-
-.include spice/start_stop.sp
-Xctl start stop arm halt_phase run runb clk_s stop_out vdd 0 start_stop
-Xwclk clk_s 0 cparasitic c=20f
-Xwrun run 0 cparasitic c=5f
-Xwrunb runb 0 cparasitic c=5f
-Xwout stop_out 0 cparasitic c=5f
+* the converter's analog core, its outputs as the logic sees them
+Xcore vdd 0 ibias start stop arm fine0 fine1 fine2 fine3 fine4 fine5
++ s_stop0 s_stop1 s_stop2 s_stop3 s_live0 s_live1 s_live2 s_live3 stop_out tdc_core
+Xwarm arm 0 cparasitic c=10f
 
 .option method=gear reltol=1e-4
 .control
-save v(vdd) v(stop) v(run) v(runb) v(p0) v(n0) v(p3) v(n3) v(p5) v(n5)
+save v(vdd) v(stop) v(xcore.run) v(xcore.runb) v(xcore.p0) v(xcore.n0) v(xcore.p3) v(xcore.n3) v(xcore.p5) v(xcore.n5)
 let worst_rise = 0
 let worst_fall = 0
 let closer_runts = 0
@@ -89,10 +45,10 @@ foreach step 0 1 2 3 4 5 6 7
   tran 1p 5.4n 0 2p
   echo "halt bench: step $step simulated"
   let half = v(vdd)[0] / 2
-  let d0 = v(p0) - v(n0)
-  let d3 = v(p3) - v(n3)
-  let d5 = v(p5) - v(n5)
-  let drun = v(run) - v(runb)
+  let d0 = v(xcore.p0) - v(xcore.n0)
+  let d3 = v(xcore.p3) - v(xcore.n3)
+  let d5 = v(xcore.p5) - v(xcore.n5)
+  let drun = v(xcore.run) - v(xcore.runb)
   let n = length(time)
   let ta = time[0, n-2]
   let tb = time[1, n-1]

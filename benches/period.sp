@@ -1,5 +1,6 @@
-bodring period, shots from different prescaler states and a 210 ns shot
+bodring period, shots from different prescaler states
 .include spice/tdc_core.sp
+.include spice/phase_load.sp
 .include spice/ring.sp
 .include spice/prescaler.sp
 .include benches/converter.inc
@@ -15,22 +16,24 @@ Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 0 10n 0 10.03n {vdd})
 Rrst rst_source rst_n 50
 
-* A long shot, then two short ones. Each starts from the prescaler states that the one before
-* left, and the short shots of 24 ns still hold 60 periods at the slow corners.
+* Three shots of about 24 ns, 80 ns apart. Each starts from the prescaler states that the one
+* before left, and each still holds 60 periods at the slow corners. The second shot is two
+* periods longer, so that the three shots cannot all leave the prescalers where they began.
 Vstart start_source 0 pwl(0 0 40n 0 40.03n {vdd} 45n {vdd} 45.03n 0
-+ 330n 0 330.03n {vdd} 335n {vdd} 335.03n 0
-+ 430n 0 430.03n {vdd} 435n {vdd} 435.03n 0)
++ 144n 0 144.03n {vdd} 149n {vdd} 149.03n 0
++ 248n 0 248.03n {vdd} 253n {vdd} 253.03n 0)
 Rstart start_source start 50
-Vstop stop_source 0 pwl(0 0 250n 0 250.03n {vdd} 255n {vdd} 255.03n 0
-+ 354n 0 354.03n {vdd} 359n {vdd} 359.03n 0
-+ 454n 0 454.03n {vdd} 459n {vdd} 459.03n 0)
+Vstop stop_source 0 pwl(0 0 64n 0 64.03n {vdd} 69n {vdd} 69.03n 0
++ 168.7n 0 168.73n {vdd} 173.7n {vdd} 173.73n 0
++ 272n 0 272.03n {vdd} 277n {vdd} 277.03n 0)
 Rstop stop_source stop 50
 
+.option method=gear reltol=1e-4 klu
 .control
 set wr_vecnames
 set wr_singlescale
 save v(xcore.p3) v(xcore.n3) v(s_live0) v(s_live1) v(s_live2) v(s_live3) v(valid)
-tran 10p 500n
+tran 10p 310n
 wrdata period.txt v(xcore.p3) v(xcore.n3) v(s_live0) v(s_live1) v(s_live2) v(s_live3) v(valid)
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring period of each shot and its drift within the long shot, from a whole-converter run."""
+"""Ring period of each shot, or its drift within one long shot, from a whole-converter run."""
 
 import argparse
 import os
@@ -17,6 +17,7 @@ GAP = 2e-9
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("figure", choices=["shots", "drift"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD") or 0))
     args = parser.parse_args()
@@ -33,8 +34,17 @@ def main():
     shots = measure.split_bursts(rises, GAP)
     valids = measure.crossings(time, data["v(valid)"], args.vdd / 2)
     print(f"found {len(shots)} shots and {len(valids)} codes")
-    if len(shots) != 3 or len(valids) != len(shots):
-        raise measure.MeasureError("the bench runs three shots and each must give a code")
+    expected = 3 if args.figure == "shots" else 1
+    if len(shots) != expected or len(valids) != len(shots):
+        raise measure.MeasureError(f"the bench runs {expected} shot(s) and each must give a code")
+
+    # drift of the one long shot
+    if args.figure == "drift":
+        windows = measure.window_periods(shots[0], WINDOW)
+        print("windows in ps: " + " ".join(f"{period * 1e12:.3f}" for period in windows))
+        print(f"period_ps = {windows[0] * 1e12:.4f}")
+        print(f"drift_pct = {measure.worst_drift_pct(windows):.5f}")
+        return
 
     # read each shot's prescaler states just before its first crossing
     states = []
@@ -53,14 +63,6 @@ def main():
     print(f"start_states = {distinct}")
     difference = measure.worst_pair_difference_pct(firsts, states)
     print(f"shot_difference_pct = {difference:.5f}")
-
-    # drift of the longest shot
-    longest = max(shots, key=len)
-    windows = measure.window_periods(longest, WINDOW)
-    print("long shot windows in ps: " + " ".join(f"{period * 1e12:.3f}" for period in windows))
-    print(f"period_ps = {windows[0] * 1e12:.4f}")
-    print(f"drift_pct = {measure.worst_drift_pct(windows):.5f}")
-
 
 if __name__ == "__main__":
     try:

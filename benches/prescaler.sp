@@ -12,8 +12,14 @@ Vps vdd vdd_ps 0
 Vconv vdd vdd_conv 0
 
 * ring with its phase loads, started first to give the corner's period
+.include spice/tdc_core.sp
+.include spice/phase_load.sp
 .include spice/ring.sp
 .include benches/ring_fixture.inc
+
+* bias of the blocks under test, apart from the core's
+Ibiasp vdd ibiasp 50u
+Xbiasp ibiasp vbn vbp vbp vdd 0 replica_bias
 
 * stage-3-like phase through 50 ohm
 Vsrcp srcp 0 PULSE({vdd-0.4} {vdd} 100p {edge} {edge} {period/2-edge} {period})
@@ -86,9 +92,9 @@ save v(xpsa.xslave0.tail) v(xpsa.xslave0.track) v(xpsa.xslave0.hold)
 save i(vtap) i(vdrv) i(vps) i(vconv)
 
 * Measure the ring period, then clock the prescalers at it with the ring idle.
-save v(p3) v(n3)
+save v(xcore.p3) v(xcore.n3)
 tran 0.5p 7n
-let d3 = v(p3) - v(n3)
+let d3 = v(xcore.p3) - v(xcore.n3)
 meas tran ring_first when d3=0 rise=3
 meas tran ring_last when d3=0 rise=13
 let ring_period = (ring_last - ring_first) / 10

@@ -1,16 +1,19 @@
 bodring ring period against supply
+.include spice/tdc_core.sp
+.include spice/phase_load.sp
 .include spice/ring.sp
+.include spice/prescaler.sp
 .include benches/ring_fixture.inc
 
 .option method=gear reltol=1e-4
 .control
-save v(p3) v(n3)
+save v(xcore.p3) v(xcore.n3)
 
 * period at the low end of the supply range
 alterparam vdd = 1.08
 reset
 tran 0.5p 6n
-let d3 = v(p3) - v(n3)
+let d3 = v(xcore.p3) - v(xcore.n3)
 meas tran tfirst when d3=0 rise=3
 meas tran tlast when d3=0 rise=13
 let lsb_low = (tlast - tfirst) / 120
@@ -20,7 +23,7 @@ set lsb_low = "$&lsb_low"
 alterparam vdd = 1.32
 reset
 tran 0.5p 6n
-let d3 = v(p3) - v(n3)
+let d3 = v(xcore.p3) - v(xcore.n3)
 meas tran tfirst when d3=0 rise=3
 meas tran tlast when d3=0 rise=13
 let lsb_high = (tlast - tfirst) / 120

@@ -1,5 +1,6 @@
 bodring four shots from power-up, with power while converting
 .include spice/tdc_core.sp
+.include spice/phase_load.sp
 .include spice/ring.sp
 .include spice/prescaler.sp
 .include benches/converter.inc
@@ -29,7 +30,7 @@ Vstop stop_source 0 pwl(0 0 3.041u 0 3.04103u {vdd} 3.046u {vdd} 3.04603u 0
 + 3.296057u 0 3.296087u {vdd} 3.301057u {vdd} 3.301087u 0)
 Rstop stop_source stop 50
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,5 +1,6 @@
 bodring span, shots of 1 ns and 21 ns
 .include spice/tdc_core.sp
+.include spice/phase_load.sp
 .include spice/ring.sp
 .include spice/prescaler.sp
 .include benches/converter.inc
@@ -23,7 +24,7 @@ Vstop stop_source 0 pwl(0 0 41n 0 41.03n {vdd} 46n {vdd} 46.03n 0
 + 141n 0 141.03n {vdd} 146n {vdd} 146.03n 0)
 Rstop stop_source stop 50
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_vecnames
 set wr_singlescale

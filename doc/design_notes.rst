@@ -118,13 +118,29 @@ Fine samplers' floating tails slowed later shots
    The StrongARM tail node floats while the sampler clock is low. After a decision it starts
    near ground and recharges through the input pair over tens of ns, so at the next start the
    pairs still conduct and load every ring phase with more gate capacitance than after reset.
-   A 0.5 um PMOS that precharges the tail to vdd while the clock is low (commit ``3615496`` on
-   branch sampler-tail, on top of ``dff62d9``) puts the pairs at cut-off before every
-   start. The period bench then read a shot difference of 0.0013 % at tt and 0.0043 % at
-   ss_cold (against 0.039 % and 0.082 % without it) and a drift of 0.004 % and 0.006 %, and the
-   strongarm bench still resolved every 1 mV decision at tt and ss_hot (``signoff sim`` runs of
-   that branch). The other benches and corners have not been run with it, so it is not in the
-   circuit yet, and period_shot_difference stays open until it is.
+   A 0.5 um PMOS that precharges the tail to vdd while the clock is low puts the pairs at
+   cut-off before every start. It was first tried on a side branch, whose commit was not kept,
+   and then put into the sampler cell as it stands (commit ``701e671``). On that circuit the
+   period bench read a shot difference of 0.0013 % at tt, 0.0043 % at ss_cold, 0.0057 % at
+   ss_hot and 0.0053 % at ff_cold (against 0.039 to 0.082 % without it), and a drift of 0.004,
+   0.006, 0.013 and 0.008 %. The strongarm bench resolved every 1 mV decision at the four
+   corners, and span and close_stop read right at tt and ss_hot (``signoff sim`` runs of
+   commit ``701e671``).
+
+Ring benches read another ring than the converter's
+   The ring, ring_supply and ring_period benches ran the ring from a 50 ohm run source with
+   copies of the core's phase loads, and the halt, fine_dnl and stage_delay benches each had
+   their own copy. The ring fixture lacked the run-to-vbn kick capacitor, the prescaler blocks'
+   bias mirror and the core's control, the halt bench lacked the 5 fF phase runs, and the
+   stage and closer benches lacked them too. The ring bench read 30.19 ps at tt against
+   29.86 ps for a converged converter shot. The phase loads are now one cell,
+   ``spice/phase_load.sp`` (the run, a tap buffer and a fine sampler), which the core places on
+   every phase and the stage and closer benches place on their outputs. The ring fixture is
+   the converter's analog core without its logic, armed and started through its own control,
+   and the ring, ring_supply, ring_period, prescaler, halt and fine_dnl benches include it. The
+   ring bench now reads 29.84 ps at tt, 31.99 ps at ss_cold, 32.89 ps at ss_hot and 27.60 ps
+   at ff_cold, the tail margin 4.1 mV at ss_hot, and the stage delay with its 5 fF runs
+   33.6 ps at ss_hot against 30.3 ps before (``signoff sim`` runs of the working tree).
 
 Replica error at ss_hot
    With a 4 um PMOS mirror the replica OTA's diode took 0.76 V at ss_hot, which left the
@@ -343,6 +359,25 @@ Halt tap chosen over the corners
    so the ss_cold case still converts right, but it has no crossing of margin (halt_window in
    the open list).
 
+Halt master resolved late
+   With the converter's own core in the halt bench (see the note on the ring benches) the ring
+   runs at its true period, 384 ps at ss_cold and 395 ps at ss_hot, where the bench's own copy
+   of the phase loads had no 5 fF runs and gave 349 ps at ss_cold. At ss_hot the stop that
+   reached the halt master at its closing edge then let run fall 155 ps after the other stops
+   of that edge and 0.15 LSB into the closer's next transition, one closer runt (halt bench at
+   ss_hot on the tree of commit ``701e671`` with the core in the bench). The crossings at that
+   commit also gave one runt at ss with bcs passives. The master's keeper was a 0.5 um
+   inverter through 0.3 um long pass devices, so a half-written master node took a time
+   constant of some 300 ps to resolve. The keeper is clocked and never fights the write, so it
+   is now a 2 um inverter through 1 um pass devices, and the clear device is 3 um to overpower
+   it. The same stop then takes the next edge cleanly, and the halt bench counts no runt and no
+   partial excursion at tt, ss_cold, ss_hot and ff_cold, with at most two stage-3 crossings of
+   each polarity, except three rises at ss_hot for the stop that lands just after the flop's
+   sampling point and just before a stage-3 rise. The start_stop bench still reads no wrong
+   event and clears in time at tt and ss_hot. Stage 3's rising crossing (phase 9) as the
+   halt tap with the new keeper gave a runt at ss_hot again (late margin -0.33 LSB), so the
+   tap stays on phase 8.
+
 Logic and measurement
 ---------------------
 
@@ -379,6 +414,26 @@ Sampler offsets beyond the ramp
    samples found no decision, because the StrongARM's offset sigma is about 10 mV (its
    regenerative pair adds to the input pair's 5.4 mV). The ramp now spans +-50 mV in 1 mV
    steps.
+
+Sampler offset ramp slow and coupled
+   The fine_dnl bench found the offset samplers' thresholds on a 100 ns ramp in 1 mV steps,
+   which took most of each run. The six samplers shared the ramp's 50 ohm source, and their
+   kickback moved 6 of the 12 offsets of mismatch samples 1 and 2 at tt by one step. The clock
+   stayed high for 0.47 ns, while a decision close to the threshold takes 0.6 to 1.1 ns at
+   ss_hot, so the nominal samplers read +1.5 mV there. The bench now searches each offset by
+   successive approximation over +-50 mV, each sampler on its own source, in eight runs of
+   2.5 ns from the operating point that read the decisions 2 ns after the clock edge and
+   leave a 0.39 mV bracket. The crossing run is unchanged, and a 0.1 ps step limit moves its
+   period by under 0.004 % and each spacing by at most 2 fs at tt and ss_hot. At tt the
+   nominal circuit and samples 1 to 3 read dnl_lsb 0.0980, 0.1235, 0.1231 and 0.1675 against
+   the ramp's 0.0991, 0.1188, 0.1266 and 0.1731, and 15 of the 18 sample offsets lie within
+   1 mV of the ramp's. At ss_hot the nominal circuit reads 0.0938 against 0.1047. A ramp on
+   separate sources, at ss_hot with the clock high for 1.47 ns, agrees with the search within
+   its step in every sampler of samples 1 and 2. A nominal run at tt took 97 s against 207 s,
+   the two side by side on a loaded machine. A 1 ps limit read the period within 0.014 % and
+   each spacing within 5 fs of the 0.1 ps run at tt and took two thirds of the time, so the
+   crossing run now uses it. Its ring became the converter's core with the ring fixture (see
+   the note on the ring benches), which gives 29.845 ps at tt.
 
 Power-up shot too slow
    The shots bench ran its 3 us power-up with a 10 ps step limit and 600 idle clock edges, and

@@ -76,13 +76,17 @@ XMhcn hpc hpi vss vss sg13_lv_nmos w=2u l=0.13u
 * way to the retiming edge short.
 XMhm1n stopb hpi hm vss sg13_lv_nmos w=2u l=0.13u
 XMhm1p stopb hpc hm vdd sg13_lv_pmos w=2u l=0.13u
-XMhclr hm arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMhclr hm arm vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMhfp hmf hm vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 XMhfn hmf hm vss vss sg13_lv_nmos w=3u l=0.13u
-XMhkp hmk hmf vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMhkn hmk hmf vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMhk1n hmk hpc hm vss sg13_lv_nmos w=0.3u l=0.3u
-XMhk1p hmk hpi hm vdd sg13_lv_pmos w=0.3u l=0.3u
+* The keeper is clocked, so it never fights the write and can be strong. A stop that reaches
+* the master at the closing edge then resolves within a few ps, where the first 0.3 um keeper
+* took up to 160 ps at ss_hot and let run fall into the closer's next transition. The clear
+* device is 3 um to overpower it when a halted ring leaves halt_phase high.
+XMhkp hmk hmf vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMhkn hmk hmf vss vss sg13_lv_nmos w=1u l=0.13u
+XMhk1n hmk hpc hm vss sg13_lv_nmos w=1u l=0.13u
+XMhk1p hmk hpi hm vdd sg13_lv_pmos w=1u l=0.13u
 
 * halt slave, a clocked inverter open while halt_phase is high
 * It takes the master's driven node hmf, because the master node itself sags under the slave's

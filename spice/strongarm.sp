@@ -28,7 +28,7 @@ XMrt tail clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * Short xn to xp during reset, because the pair's overlap capacitance kicks the node that stayed
 * high about 0.1 V above vdd while the other recovers, and the precharge alone left 1.5 mV of the
 * last decision at the next edge at ss_hot, enough to overturn a 1 mV input. At 1 um it leaves 2 uV
-* after the 0.5 ns reset of the fine_dnl ramp at the slow corners and adds about 1 fF to each node.
+* after a 0.5 ns reset at the slow corners and adds about 1 fF to each node.
 XMeq xn clk xp vdd sg13_lv_pmos w=1u l=0.13u
 
 * buffers, so the latch state never loads the regenerative nodes

@@ -23,29 +23,13 @@ Xckick run vbn cap_cmim w=1.45u l=1.45u
 * ring and its phase loads
 Xring run runb p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 vbn vbp vdda vss ring
 
-* phase runs to taps and samplers
-* Each run is about 30 um of 0.2 um Metal4 and Metal3, 1 um from its partner, from the phase
-* pin out of the ring's edge to a tap buffer and a sampler beside it, and the kit's extraction
-* capacitances put it at 4.8 fF with the partner's coupling counted twice.
-Xwph0p p0 vss cparasitic c=5f
-Xwph0n n0 vss cparasitic c=5f
-Xwph1p p1 vss cparasitic c=5f
-Xwph1n n1 vss cparasitic c=5f
-Xwph2p p2 vss cparasitic c=5f
-Xwph2n n2 vss cparasitic c=5f
-Xwph3p p3 vss cparasitic c=5f
-Xwph3n n3 vss cparasitic c=5f
-Xwph4p p4 vss cparasitic c=5f
-Xwph4n n4 vss cparasitic c=5f
-Xwph5p p5 vss cparasitic c=5f
-Xwph5n n5 vss cparasitic c=5f
-
-Xtap0 p0 n0 t0p t0n vbn vbp vdda vss tap_buffer
-Xtap1 p1 n1 t1p t1n vbn vbp vdda vss tap_buffer
-Xtap2 p2 n2 t2p t2n vbn vbp vdda vss tap_buffer
-Xtap3 p3 n3 t3p t3n vbn vbp vdda vss tap_buffer
-Xtap4 p4 n4 t4p t4n vbn vbp vdda vss tap_buffer
-Xtap5 p5 n5 t5p t5n vbn vbp vdda vss tap_buffer
+* phase loads, a run, a tap buffer and a fine sampler each
+Xload0 p0 n0 clk_s fine0 fineb0 t0p t0n vbn vbp vdda vss phase_load
+Xload1 p1 n1 clk_s fine1 fineb1 t1p t1n vbn vbp vdda vss phase_load
+Xload2 p2 n2 clk_s fine2 fineb2 t2p t2n vbn vbp vdda vss phase_load
+Xload3 p3 n3 clk_s fine3 fineb3 t3p t3n vbn vbp vdda vss phase_load
+Xload4 p4 n4 clk_s fine4 fineb4 t4p t4n vbn vbp vdda vss phase_load
+Xload5 p5 n5 clk_s fine5 fineb5 t5p t5n vbn vbp vdda vss phase_load
 
 * dummy tap loads, a converter input's worth of wire each
 Xw0p t0p vss cparasitic c=5f
@@ -56,14 +40,6 @@ Xw4p t4p vss cparasitic c=5f
 Xw4n t4n vss cparasitic c=5f
 Xw5p t5p vss cparasitic c=5f
 Xw5n t5n vss cparasitic c=5f
-
-* fine samplers
-Xfine0 p0 n0 clk_s fine0 fineb0 vdda vss strongarm
-Xfine1 p1 n1 clk_s fine1 fineb1 vdda vss strongarm
-Xfine2 p2 n2 clk_s fine2 fineb2 vdda vss strongarm
-Xfine3 p3 n3 clk_s fine3 fineb3 vdda vss strongarm
-Xfine4 p4 n4 clk_s fine4 fineb4 vdda vss strongarm
-Xfine5 p5 n5 clk_s fine5 fineb5 vdda vss strongarm
 
 * complementary counting, A on rising and B on falling stage-3 crossings
 Xdrva t3p t3n cap can vbna vbp vdda vss clk_driver

@@ -161,28 +161,36 @@ def test_dnl_needs_twelve_edges_in_order():
         measure.fine_dnl(edges, 300e-12)
 
 
-# sampler offset on a ramp
+# sampler offset from a search
 
-RAMP = dict(clock_first=4e-9, clock_period=2e-9, ramp_start=3.5e-9, ramp_stop=323.5e-9,
-            ramp_from=-0.04, ramp_to=0.04)
-
-
-def test_ramp_offset_known_answer():
-    # the edge at 164 ns samples the ramp 160.5 ns in, 40.125 mV above its start
-    assert measure.ramp_offset(164.3e-9, **RAMP) == pytest.approx(0.000125, abs=1e-9)
-    assert measure.ramp_offset(84.3e-9, **RAMP) == pytest.approx(-0.019875, abs=1e-9)
+SEARCH = dict(search_from=-0.05, search_to=0.05, resolution=0.5e-3)
 
 
-def test_ramp_offset_sign_follows_ramp_direction():
-    falling = dict(RAMP, ramp_from=0.04, ramp_to=-0.04)
-    assert measure.ramp_offset(84.3e-9, **falling) == pytest.approx(0.019875, abs=1e-9)
+def test_search_offset_known_answer():
+    assert measure.search_offset(0.0121094, 0.0125, **SEARCH) == pytest.approx(0.01230470, abs=1e-9)
+    assert measure.search_offset(-0.03125, -0.0308594, **SEARCH) == pytest.approx(-0.0310547, abs=1e-9)
 
 
-def test_ramp_offset_outside_ramp_fails():
+@pytest.mark.parametrize("low, high", [(0.0125, 0.0121094), (0.01, 0.01), (0.0498, 0.0502)])
+def test_search_offset_swapped_or_outside_fails(low, high):
     with pytest.raises(MeasureError):
-        measure.ramp_offset(2e-9, **RAMP)
+        measure.search_offset(low, high, **SEARCH)
+
+
+def test_search_offset_wide_bracket_fails():
     with pytest.raises(MeasureError):
-        measure.ramp_offset(400e-9, **RAMP)
+        measure.search_offset(0.0117188, 0.0125, **SEARCH)
+
+
+@pytest.mark.parametrize("low, high", [(-0.05, -0.0496094), (0.0496094, 0.05)])
+def test_search_offset_on_a_range_end_fails(low, high):
+    with pytest.raises(MeasureError):
+        measure.search_offset(low, high, **SEARCH)
+
+
+def test_search_offset_not_finite_fails():
+    with pytest.raises(MeasureError):
+        measure.search_offset(float("nan"), 0.0125, **SEARCH)
 
 
 def test_wrdata_without_header_fails(tmp_path):

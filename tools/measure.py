@@ -245,20 +245,20 @@ def fine_dnl(crossing_times, period, offsets=None, slopes=None):
     return float(np.max(np.abs(widths / lsb - 1)))
 
 
-def ramp_offset(decision_time, clock_first, clock_period, ramp_start, ramp_stop, ramp_from, ramp_to,
-                clock_edge=0.0):
-    """Input offset of a sampler clocked on a slow ramp, from its first high decision.
+def search_offset(low, high, search_from, search_to, resolution):
+    """Input offset of a sampler from the last bracket of a search, low deciding low and high high.
 
-    The decision belongs to the last clock edge before it, and the offset is the ramp's value at
-    the middle of that edge.
+    A bracket on an end of the search range fails, because the offset may lie beyond that end.
     """
-    if not clock_period > 0 or not ramp_stop > ramp_start:
-        raise MeasureError("clock period and ramp length must be positive")
-    edges = int((decision_time - clock_first) // clock_period)
-    if edges < 0:
-        raise MeasureError(f"decision at {decision_time:.3e} s comes before the first clock edge")
-    sample = clock_first + edges * clock_period + clock_edge / 2
-    if not ramp_start <= sample <= ramp_stop:
-        raise MeasureError(f"decision at {decision_time:.3e} s lies outside the ramp")
-    rate = (ramp_to - ramp_from) / (ramp_stop - ramp_start)
-    return ramp_from + rate * (sample - ramp_start)
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise MeasureError("bracket ends must be finite")
+    if not search_from < search_to or not resolution > 0:
+        raise MeasureError("search range and resolution must be positive")
+    if not search_from <= low < high <= search_to:
+        raise MeasureError(f"bracket {low:.6g} to {high:.6g} V is out of order or outside the search")
+    if high - low > resolution * (1 + 1e-6):
+        raise MeasureError(f"bracket {low:.6g} to {high:.6g} V is wider than {resolution:.3g} V")
+    ends = resolution * 1e-3
+    if low - search_from < ends or search_to - high < ends:
+        raise MeasureError(f"bracket {low:.6g} to {high:.6g} V lies on an end of the search range")
+    return (low + high) / 2

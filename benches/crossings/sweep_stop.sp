@@ -1,5 +1,6 @@
 bodring stop swept over one ring period
 .include spice/tdc_core.sp
+.include spice/phase_load.sp
 .include spice/ring.sp
 .include spice/prescaler.sp
 .include benches/converter.inc
@@ -29,7 +30,7 @@ Rstart start_source start 50
 Vstop stop_source 0 pulse(0 {vdd} {first + interval} 30p 30p 5n {spacing + step})
 Rstop stop_source stop 50
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_vecnames
 set wr_singlescale

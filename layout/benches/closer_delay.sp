@@ -2,6 +2,7 @@ bodring closer delay with run asserted, against the stage that it drives
 .include spice/replica_bias.sp
 .include spice/tap_buffer.sp
 .include spice/strongarm.sp
+.include spice/phase_load.sp
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -20,22 +21,18 @@ Vrunb runbs 0 0
 Rrun runs run 50
 Rrunb runbs runb 50
 
-* stage 5, the closer and stages 1 to 3, each phase up to stage 2's output with a tap buffer and a sampler
+* stage 5, the closer and stages 1 to 3, each phase up to stage 2's output loaded as a ring phase
 * Stage 2 is loaded like a ring phase, because its input pair's Miller charge sets the delay of stage 1.
 Xdrive inp inn dp dn vbn vbp vdd 0 mcml_stage
 Xdut dp dn run runb op on vbn vbp vdd 0 mcml_closer
 Xnext op on np nn vbn vbp vdd 0 mcml_stage
 Xlast np nn lp ln vbn vbp vdd 0 mcml_stage
 Xend lp ln ep en vbn vbp vdd 0 mcml_stage
-Xtd dp dn tdp tdn vbn vbp vdd 0 tap_buffer
-Xto op on top ton vbn vbp vdd 0 tap_buffer
-Xtn np nn tnp tnn vbn vbp vdd 0 tap_buffer
-Xtl lp ln tlp tln vbn vbp vdd 0 tap_buffer
 Vclk clk 0 0
-Xsd dp dn clk sd sdb vdd 0 strongarm
-Xso op on clk so sob vdd 0 strongarm
-Xsn np nn clk sn snb vdd 0 strongarm
-Xsl lp ln clk sl slb vdd 0 strongarm
+Xld dp dn clk sd sdb tdp tdn vbn vbp vdd 0 phase_load
+Xlo op on clk so sob top ton vbn vbp vdd 0 phase_load
+Xln np nn clk sn snb tnp tnn vbn vbp vdd 0 phase_load
+Xll lp ln clk sl slb tlp tln vbn vbp vdd 0 phase_load
 
 * route between two cells of the folded ring, 22.5 um of Metal2 and Metal3 each way
 Xwdp dp 0 cparasitic c=1.6f

@@ -2,6 +2,7 @@ bodring stage delay, driven and loaded by stages
 .include spice/replica_bias.sp
 .include spice/tap_buffer.sp
 .include spice/strongarm.sp
+.include spice/phase_load.sp
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -14,23 +15,22 @@ Vinn inbs 0 pwl(0 {vdd} 0.3n {vdd} 0.33n {vdd-0.4} 0.9n {vdd-0.4} 0.93n {vdd})
 Rinp ins inp 50
 Rinn inbs inn 50
 
-* driver, stage under test and the next stage, each output with a tap buffer and a sampler
+* driver, stage under test and the next stage, each output loaded as a ring phase
 Xdrive inp inn dp dn vbn vbp vdd 0 mcml_stage
 Xdut dp dn op on vbn vbp vdd 0 mcml_stage
 Xnext op on np nn vbn vbp vdd 0 mcml_stage
-Xtd dp dn tdp tdn vbn vbp vdd 0 tap_buffer
-Xto op on top ton vbn vbp vdd 0 tap_buffer
-Xtn np nn tnp tnn vbn vbp vdd 0 tap_buffer
 Vclk clk 0 0
-Xsd dp dn clk sd sdb vdd 0 strongarm
-Xso op on clk so sob vdd 0 strongarm
-Xsn np nn clk sn snb vdd 0 strongarm
+Xld dp dn clk sd sdb tdp tdn vbn vbp vdd 0 phase_load
+Xlo op on clk so sob top ton vbn vbp vdd 0 phase_load
+Xln np nn clk sn snb tnp tnn vbn vbp vdd 0 phase_load
 
 * route between two cells of the folded ring, about 22 um of Metal2 and Metal3 each way
 Xwdp dp 0 cparasitic c=1.6f
 Xwdn dn 0 cparasitic c=1.6f
 Xwop op 0 cparasitic c=1.6f
 Xwon on 0 cparasitic c=1.6f
+Xwnp np 0 cparasitic c=1.6f
+Xwnn nn 0 cparasitic c=1.6f
 
 .option method=gear reltol=1e-4
 .control

@@ -1,0 +1,33 @@
+bodring period drift within a 210 ns shot
+.include spice/tdc_core.sp
+.include spice/phase_load.sp
+.include spice/ring.sp
+.include spice/prescaler.sp
+.include benches/converter.inc
+
+* supply
+Vdd vdda 0 {vdd}
+
+* 200 MHz readout clock from a 50 ohm source
+Vclk clk_source 0 pulse(0 {vdd} 2.5n 30p 30p 2.47n 5n)
+Rclk clk_source clk 50
+
+* reset released after 10 ns
+Vrst rst_source 0 pwl(0 0 10n 0 10.03n {vdd})
+Rrst rst_source rst_n 50
+
+* one shot of 210 ns
+Vstart start_source 0 pwl(0 0 40n 0 40.03n {vdd} 45n {vdd} 45.03n 0)
+Rstart start_source start 50
+Vstop stop_source 0 pwl(0 0 250n 0 250.03n {vdd} 255n {vdd} 255.03n 0)
+Rstop stop_source stop 50
+
+.option method=gear reltol=1e-4 klu
+.control
+set wr_vecnames
+set wr_singlescale
+save v(xcore.p3) v(xcore.n3) v(s_live0) v(s_live1) v(s_live2) v(s_live3) v(valid)
+tran 10p 290n
+wrdata period.txt v(xcore.p3) v(xcore.n3) v(s_live0) v(s_live1) v(s_live2) v(s_live3) v(valid)
+.endc
+.end

@@ -16,7 +16,9 @@ This is the second build stage. The ring (closer and five stages) and the replic
 drawn by `layout/draw.py` with the kit's PCells, pass DRC and LVS in their own configurations,
 and every bench that includes them simulates their extracted netlists. The other blocks are
 hand-written transistor schematics with estimated wire loads, and the logic runs as RTL in
-ngspice's d_cosim.
+ngspice's d_cosim. Every ring phase carries one load cell (`spice/phase_load.sp`: the phase run,
+a tap buffer and a fine sampler), and the ring benches run the converter's analog core without
+its logic (`benches/ring_fixture.inc`), so they read the converter's own ring.
 
 ## Block diagram
 
