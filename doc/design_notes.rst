@@ -142,6 +142,55 @@ Ring benches read another ring than the converter's
    at ff_cold, the tail margin 4.1 mV at ss_hot, and the stage delay with its 5 fF runs
    33.6 ps at ss_hot against 30.3 ps before (``signoff sim`` runs of the working tree).
 
+LSB spread over mismatch set by the replica unit
+   Over ten mismatch samples the ring bench read 32.78 to 34.46 ps at ss_hot (standard
+   deviation 1.67 %) and 29.69 to 31.51 ps at tt (2.05 %) on commit ``701e671`` with the old
+   ring fixture. With mismatch switched off in every replica-bias device (``mm_ok=0`` in copies
+   of the sample decks) the ten samples at ss_hot spread by only 0.17 %, so the bias sets the
+   spread and the ring, taps and samplers barely do. From 200 operating-point copies of the
+   bias at ss_hot, the single replica tail gives 1.41 %, the replica load device 1.05 %, the
+   reference tail 0.94 % and the pin diode 0.62 %, and the resistors, the OTA pair and the
+   replica pair 0.3 to 0.4 % each. A replica of eight units and a reference of four, with the
+   tracking resistor at a quarter of its length, was drawn and passed its own configuration
+   (branch work on top of ``701e671``, whose commit was not kept on main). Its ten samples
+   read 32.68 to 34.22 ps at ss_hot (1.40 %) and 29.50 to 31.21 ps at tt (1.68 %), and a
+   hundred seeds of the bias alone put the spread at 1.11 % against 2.19 % before, but it drew
+   0.65 mW more (10.80 mW at tt in the shots bench) and is not in the circuit. A larger OTA
+   pair lowered the spread only by cutting the loop gain at ss_hot below 7 dB. On the present
+   circuit, with the converter's core as the ring fixture, the lsb_mismatch row reads 32.31 to
+   34.02 ps at ss_hot (1.7 %). Note that the kit's resistor mismatch library draws each
+   resistor's number of standard deviations as ``gauss(1, 1, ...)``, centred on one rather than
+   zero, which moves the mean of the samples about 0.1 ps above the nominal LSB.
+
+Time figures against the step control
+   Each time figure was run at its deck's control and at finer ones at tt, with the extracted
+   ring (``signoff sim`` of edited copies of the decks on commit ``701e671``, old ring fixture).
+   The ring-type benches at their 0.5 ps limit are within 0.01 % of a 0.05 ps limit, with
+   trtol 7 or 1.
+
+   ===================  ==============  ==============  ===============
+   figure               deck's control  0.05 ps limit   deck, trtol 1
+   ===================  ==============  ==============  ===============
+   ring lsb_ps          30.1705         30.1694         30.1705
+   ring_period lsb_ps   30.1733         30.1723         30.1733
+   ring_supply low      30.5348         30.5338         30.5348
+   ring_supply high     29.8934         29.8923         29.8934
+   stage delay (rise)   27.5105         27.5081         27.5105
+   closer delay (rise)  31.3785         31.3766         31.3785
+   ===================  ==============  ==============  ===============
+
+   The ring bench also moves by under 0.01 % at ss_hot (33.2368 against 33.2358 ps) and
+   ff_cold (27.9157 against 27.9145 ps). fine_dnl's crossing run is in its own note. The
+   whole-converter span bench runs a 10 ps limit with trtol forced to 1 by the XSPICE devices.
+   It read an LSB of 29.912 ps and codes 31 and 700, with ``set xtrtol=7`` 30.086 ps and codes
+   31 and 696, and with a 2 ps limit 29.856 ps and codes 31 and 701. With 1 ps and 0.5 ps it
+   stopped on a time step too small at 77.5 ns ("trouble with node vdd#branch"). A copy that
+   keeps the first shot alone read 29.912 ps at 10 ps and 29.839 ps at 0.5 ps. The span
+   errors in LSB (0.36 at 10 ps, 0.11 at 2 ps) stay within one code, but the codes are not
+   equal, so converged_codes stays in the open list. A 2 ps run took about twice as long as
+   the 10 ps one. With the ring fixture that is the converter's core, the ring bench reads
+   29.840 ps at tt, within 0.003 % of the converged one-shot converter.
+
 Replica error at ss_hot
    With a 4 um PMOS mirror the replica OTA's diode took 0.76 V at ss_hot, which left the
    input pair 0.13 to 0.17 V of Vds, at the edge of triode. The loop gain fell to 10 dB and
@@ -549,6 +598,23 @@ at most two stage-3 crossings of each polarity, no closer runt and no partial st
 at every crossing. The tightest halt margin was 0.15 LSB before the feedback's rise at ss
 transistors with bcs passives, and the least stop-to-run delay 181 ps at ff transistors with
 wcs passives.
+
+The crossings ran twice more after the sampler tail precharge. On commit ``8cde941`` (``make
+crossings``) every row was met at all six crossings except halt_runts, one closer runt at ss
+transistors with bcs passives (lsb 28.80 to 31.52 ps, lsb_supply 1.15 to 3.30 %, phase margin
+81.9 to 104.9 deg, startup 0.09 to 2.65 %, prescaler_delay 5.71 to 7.07 LSB, duty cycle 52.5 to
+54.5 %, no wrong sampler decision or control event, two halt crossings). That runt came from the
+halt master's slow keeper (see the halt notes). On the working tree that became commit
+``0fe3a9f``, with the converter's core as the ring fixture and the new keeper, the ring,
+ring_supply, replica_loop and startup benches ran at all six crossings (lsb 28.54 to 31.12 ps,
+lsb_supply 1.24 to 3.36 %, phase margin 81.9 to 104.9 deg, startup 0.09 to 2.65 %), and the
+prescaler bench at three (ff at 85 C and 1.08 V, ss with bcs passives, ss at -40 C and 1.32 V:
+no missed count, d 5.77 to 6.96 LSB). That run was stopped before the prescaler bench finished
+at the other three and before the mcml2cmos, strongarm, start_stop and halt benches ran, to free
+the machine for the clean-clone CI run, so range_crossings stays open. The prescaler bench's
+220 ps margin case, which it runs whenever the supply is above 1.25 V, missed 26 counts at ss
+and -40 C with 1.32 V, where the ring's own period is 373 ps. That case is meant for the fast
+corner and is not a row.
 
 Stop swept over one period
 --------------------------

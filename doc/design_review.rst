@@ -6,9 +6,9 @@ against the specification. A second reading of the same plan added cases 12 and 
 keeps each failing case, its severity, the fix taken and the test or run that covers it. A
 status of *open* means the covering run exists but does not yet pass at every corner, and
 *not run* means the part it needs is a later stage's. A review of the landed first stage added
-cases 14 to 21. The statuses and their figures come from the runs that the README's results
-table names, the clean-clone ``.ci/run`` of commit ``559f131`` on 2026-12-22, except where a
-status names another run.
+cases 14 to 21, and a review of the landed second stage cases 26 to 29. The statuses and
+their figures come from the clean-clone ``.ci/run`` of commit ``559f131`` on 2026-12-22,
+except where a status names another run.
 
 .. list-table::
    :header-rows: 1
@@ -154,10 +154,9 @@ status names another run.
        the prescaler states take a filtered copy of their own.
      - period bench (project rows period_shot_difference and period_start_states); make
        sweep_stop.
-     - open: shots after a shot run slow against the first (0.039 to 0.056 % at tt, ss_hot and
-       ff_cold, 0.082 % at ss_cold). The cause is the samplers' floating tails, and a tail
-       precharge gave 0.0013 % at tt and 0.0043 % at ss_cold in ``signoff sim`` runs of a
-       branch that is not in the circuit yet
+     - met: with the samplers' tail precharge, 0.0027 to 0.0050 % at tt, ss_cold and ss_hot
+       (clean-clone run of ``0fe3a9f``) and 0.0053 % at ff_cold (``signoff sim`` on
+       ``701e671``)
    * - 17
      - The period drifts 0.15 % over the first 60 ns of a shot, so long shots read several LSB
        off.
@@ -184,9 +183,11 @@ status names another run.
        tried and put the converter's delay after the retiming (see the design notes).
      - halt bench at every corner (rows halt_crossings, halt_runts, halt_partials) and at the
        passive crossings.
-     - open: no runt, no partial excursion and at most two crossings at the corners and at
-       the six range crossings (``signoff sim`` of the crossings configuration on the working
-       tree that became commit ``559f131``), except three for one stop phase in eight at ss_cold
+     - open: with the converter's core in the halt bench and a strong keeper in the halt
+       master, no runt, no partial excursion and at most two crossings at tt, ss_cold and
+       ff_cold, and three for one stop phase in eight at ss_hot (``signoff sim`` on the working
+       tree that became commit ``0fe3a9f``); the range crossings of the halt bench have not
+       been run again on that circuit
    * - 20
      - Two of four 1 mV decisions are unfinished at ss_hot.
      - minor
@@ -201,3 +202,38 @@ status names another run.
      - The ring is folded into two rows of three with equal 17 um phase routes.
      - Extracted ring at every corner (lsb, lsb_supply); ring configuration's wiring_fF.
      - met: extracted LSB 33.25 ps at ss_hot, within 35 ps; ring wiring 290 fF against a 320 fF goal
+   * - 26
+     - Figures move with the step control: 0.5 % with a 10 ps step limit and 1.9 % with trtol 7
+       on the schematic ring at tt.
+     - serious
+     - The ring-type benches keep their 0.5 ps limit, which a 0.05 ps limit and trtol 1 move
+       by under 0.01 %, and fine_dnl takes its crossings at 1 ps (0.014 % from 0.1 ps). The
+       whole-converter benches keep 10 ps, because their rows are ratios within one run.
+     - step-control study in the design notes (``signoff sim`` runs at 0.05 to 10 ps and
+       trtol 1 and 7).
+     - open: the whole converter's codes at 10 ps differ by one from the 2 ps run, the finest
+       that runs (converged_codes in the open list)
+   * - 27
+     - The ring bench and the converter's ring differ by 1.1 % at tt once converged (30.19
+       against 29.86 ps), so a model fitted to one misses the other.
+     - serious
+     - One phase load cell on every phase, and a ring fixture that is the converter's analog
+       core without its logic, in every bench that needs the ring.
+     - ring bench against a one-shot whole-converter deck, both at 0.5 ps.
+     - met at tt: 29.840 against 29.839 ps; not yet compared at the other corners
+   * - 28
+     - The LSB spreads 2.1 % (one standard deviation) over mismatch at tt, so a slow die at
+       ss_hot passes 35 ps.
+     - serious
+     - Project row lsb_mismatch holds every sample of a ten-sample run at ss_hot. The replica
+       bias sets the spread (0.17 % with its mismatch off). A replica of eight units was tried
+       (1.40 % over ten samples, 0.65 mW more) and is not in the circuit.
+     - ring bench at ss_hot, ten mismatch samples.
+     - met: 32.31 to 34.02 ps (standard deviation 1.7 %), 0.98 ps of margin
+   * - 29
+     - CI takes 65 minutes and 445 run-minutes before stage 3 adds its benches.
+     - serious
+     - fine_dnl searches the sampler offsets, close_stop starts from the operating point,
+       the period bench is split in two, and the whole-converter decks use KLU.
+     - ``tools/bench_times.py`` on the clean-clone run.
+     - open: see the README's bench times

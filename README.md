@@ -51,21 +51,28 @@ resistor folded in 15 segments.
 ## Results
 
 The table holds every row of the specification, then the rows that the project adds for its
-own blocks. The figures come from the clean-clone `.ci/run` of commit `559f131` on 2026-12-22,
+own blocks. The figures come from the clean-clone `.ci/run` of commit `0fe3a9f` on 2026-12-23,
 read from its run folders. The worst value over the listed corners is given, with the range
 where there are several. *extracted* means that the drawn ring and replica bias are simulated
 from their extracted netlists, with the other blocks as schematics with estimated wire loads.
+signoff's own table (`build/signoff/bodring/spec/table.md`) says *met on the schematic* for
+every row whose bench also holds blocks that are not drawn (samplers, taps, prescalers,
+control, logic), even where the ring and replica bias in that bench are extracted, so the
+source column below names what is extracted. That run had not finished when this table was
+written, so rows marked *not read* wait for its figures, and *sim* marks a figure from a
+`signoff sim` run of the same bench on the working tree that became commit `0fe3a9f` (for the
+sampler, on commit `701e671`, whose sampler cell is the same).
 
 | row | limit | figure | corners | source | status |
 |---|---|---|---|---|---|
-| lsb | at most 35 ps | 33.25 ps (27.95 to 33.25) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| lsb_supply | at most 4 % | 2.60 % (2.08 to 2.60) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| lsb_slow (stretch) | at most 25 ps | 33.25 ps (32.40 to 33.25) | ss_cold, ss_hot | extracted | unmet, printed only |
-| function_tt | at most 2 LSB | 0.83 LSB | tt | extracted | met |
-| span_error | at most 2 LSB | 0.55 LSB (0.17 to 0.55) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| full_scale | at least 40 ns | 40.92 ns, no overflow | ff_cold | extracted | met |
-| dnl | at most 0.5 LSB | 0.24 LSB, 20 mismatch samples | tt | extracted | met |
-| power | at most 12 mW | 10.22 mW, logic not included | tt | extracted | met for the transistors |
+| lsb | at most 35 ps | 32.89 ps (27.60 to 32.89) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| lsb_supply | at most 4 % | 2.71 % (2.19 to 2.71) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| lsb_slow (stretch) | at most 25 ps | 32.89 ps (31.99 to 32.89) | ss_cold, ss_hot | extracted | unmet, printed only |
+| function_tt | at most 2 LSB | 0.56 LSB | tt | extracted | met |
+| span_error | at most 2 LSB | 0.57 LSB (0.29 to 0.57) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| full_scale | at least 40 ns | 40.91 ns, no overflow | ff_cold | extracted | met |
+| dnl | at most 0.5 LSB | 0.23 LSB, 20 mismatch samples | tt | extracted | met |
+| power | at most 12 mW | 10.15 mW, logic not included | tt | extracted | met for the transistors |
 | phase_margin | at least 55 deg | 84.8 deg (84.8 to 96.3) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | startup | at most 5 % | 1.25 % (0.14 to 1.25) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | model_agreement | at most 3 % | not measured | | model | open, no model yet |
@@ -75,31 +82,33 @@ from their extracted netlists, with the other blocks as schematics with estimate
 | flow_violations | 0 | not measured | | flow | open, flow not run yet |
 | flow_slack_slow | at least 0 ns | not measured | | flow | open, flow not run yet |
 | flow_slack_fast | at least 0 ns | not measured | | flow | open, flow not run yet |
-| tail_margin | at least 0 V | 6.3 mV at ss_hot (6.3 mV to 0.33 V) | tt, ss_cold, ss_hot, ff_cold | extracted | met, thin at ss_hot |
-| dnl_ss_hot | at most 0.5 LSB | 0.17 LSB (0.10 to 0.17), 10 mismatch samples | ss_hot | extracted | met |
-| span_error_mismatch | at most 2 LSB | 1.17 LSB (0.02 to 1.17), 5 mismatch samples | tt | extracted | met |
-| period_shot_difference | at most 0.03 % | 0.082 % at ss_cold (0.039 % tt, 0.039 % ss_hot, 0.056 % ff_cold) | tt, ss_cold, ss_hot, ff_cold | extracted | open |
-| period_drift | at most 0.03 % | 0.009 % (0.005 to 0.009) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| period_start_states | at least 2 | 2 (2 to 3) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
-| prescaler_delay | 5.5 to 8.5 LSB | 6.55 to 6.78 LSB | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
-| converter_duty_low, _high | 40 to 60 % | 52.5 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| sampler_resolution | 0 wrong decisions | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| start_stop_events | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| close_stop_codes | 0 wrong codes | 0 | tt, ss_hot | extracted | met |
-| halt_crossings | at most 3 | 3 at ss_cold, 2 at the other corners | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met, no margin at ss_cold |
-| halt_runts | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
-| halt_partials | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
-| stage_delay (mcml_stage) | at most 35 ps | 30.3 ps (25.6 to 30.3) | tt, ss_hot, ff_cold | extracted | met |
-| closer_delay_ratio (mcml_closer) | at most 1.15 | 1.134 (1.122 to 1.134) | tt, ss_hot, ff_cold | extracted | met |
-| ring_lsb (ring) | at most 35 ps | 33.26 ps (27.96 to 33.26) | tt, ss_hot, ff_cold | extracted | met |
+| tail_margin | at least 0 V | 4.1 mV at ss_hot (4.1 mV to 0.32 V) | tt, ss_cold, ss_hot, ff_cold | extracted | met, thin at ss_hot |
+| lsb_mismatch | at most 35 ps | 34.02 ps (32.31 to 34.02), 10 mismatch samples, sim | ss_hot | extracted | met |
+| dnl_ss_hot | at most 0.5 LSB | not read | ss_hot | extracted | not read yet |
+| span_error_mismatch | at most 2 LSB | not read | tt | extracted | not read yet |
+| period_shot_difference | at most 0.03 % | 0.0050 % at ss_cold (0.0027 to 0.0050), ff_cold not read | tt, ss_cold, ss_hot, ff_cold | extracted | met where read |
+| period_drift | at most 0.03 % | 0.0069 % at tt, sim; the other corners not read | tt, ss_cold, ss_hot, ff_cold | extracted | met where read |
+| period_start_states | at least 2 | 2 at tt, ss_cold and ss_hot | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| prescaler_counts | 0 missed | not read | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | not read yet |
+| prescaler_delay | 5.5 to 8.5 LSB | not read | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | not read yet |
+| converter_duty_low, _high | 40 to 60 % | not read | tt, ss_cold, ss_hot, ff_cold | schematic | not read yet |
+| sampler_resolution | 0 wrong decisions | 0 at the four corners, sim | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| start_stop_events | 0 | 0 at tt and ss_hot, sim | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| close_stop_codes | 0 wrong codes | 0 at tt, sim; ss_hot not read | tt, ss_hot | extracted | met where read |
+| halt_crossings | at most 3 | 3 at ss_hot, 2 at the other corners, sim | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met, no margin at ss_hot |
+| halt_runts | 0 | 0, sim | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
+| halt_partials | 0 | 0, sim | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
+| stage_delay (mcml_stage) | at most 35 ps | 33.58 ps (27.89 to 33.58) | tt, ss_hot, ff_cold | extracted | met |
+| closer_delay_ratio (mcml_closer) | at most 1.15 | 1.128 (1.113 to 1.128) | tt, ss_hot, ff_cold | extracted | met |
+| ring_lsb (ring) | at most 35 ps | 32.90 ps (27.61 to 32.90) | tt, ss_hot, ff_cold | extracted | met |
 | replica_swing (replica_bias) | at most 2 % | 1.02 % (0.14 to 1.02) | tt, ss_hot, ff_cold | extracted | met |
 
-The drawn blocks pass DRC and LVS
-in their own configurations, with 293 fF of extracted wiring in the ring against a goal of at
-most 320 fF. The extracted ring is 17 to 21 % slower than the schematic ring with the same
-phase runs (`signoff sim ring --schematic` on commit `18e26b5`: 25.21, 26.97, 27.52 and
-23.64 ps at tt, ss_cold, ss_hot and ff_cold).
+The drawn blocks pass DRC and LVS in their own configurations, with 293 fF of extracted wiring
+in the ring against a goal of at most 320 fF. The extracted ring was 17 to 21 % slower than
+the schematic ring with the same phase runs in the earlier ring fixture (`signoff sim ring
+--schematic` on commit `18e26b5`: 25.21, 26.97, 27.52 and 23.64 ps at tt, ss_cold, ss_hot and
+ff_cold). The ring bench now probes the ring's tails by their extracted names, so it runs on
+the extracted ring only.
 
 The converter's offset (the 1 ns shot's code less 1 ns over the LSB) is -1.3 to -3.1 LSB over
 the four corners in the span bench. The power row covers the analog core and its bias current.
@@ -134,8 +143,9 @@ edge at tt, so from the node timings of that bench (a `signoff sim` run at tt on
 tree that became commit `559f131`) a stop edge up to about 0.1 ns before start is also taken
 and reads code 0. No bench applies such a stop yet.
 
-A shot that starts 80 ns after the end of another runs up to 0.082 % slow at ss_cold against
-the first shot after reset (`period_shot_difference`). Other spacings have not been run.
+A shot that starts 80 ns after the end of another runs within 0.006 % of the first shot after
+reset at every corner (`period_shot_difference`), because the fine samplers' tails are
+precharged while their clock is low. Other spacings have not been run.
 
 ## Use
 
@@ -191,13 +201,19 @@ Two longer runs stay outside CI, and their results are recorded in `doc/design_n
 
 ## Bench run times
 
-`make test` prints these times after the sign-off run, which ends with the line
-`SIGNOFF OPEN bodring (not signed off)` while rows in `signoff/pending` stay open. The figures
-below are wall minutes per bench, summed over its runs, from the clean-clone `.ci/run` of
-commit `559f131` (empty HOME, 8 cores, nothing else running). Each run is one ngspice thread,
-and signoff runs benches side by side on the 8 cores. The whole `.ci/run` took 53.8 minutes,
-23.8 minutes over the 30 minutes aimed at. The period bench is the one over: its four runs
-take about 29 minutes each on average, and the sign-off cannot end before the last of them.
+`make test` prints the time of each bench after the sign-off run, which ends with the line
+`SIGNOFF OPEN bodring (not signed off)` while rows in `signoff/pending` stay open, and
+`tools/bench_times.py` prints the sum last. The clean-clone `.ci/run` of commit `0fe3a9f`
+(empty HOME, 8 cores, with two or three other ngspice runs on the machine) had not finished
+after 62 minutes, when its drift bench's four runs had taken 27 minutes each and were still
+running, so it is over the 45 minutes and 30 minutes a run aimed at, and its bench times are
+not in this README. signoff starts the benches of the specification's rows first, so the
+drift and period benches, whose rows are the project's, start late and set the end of the
+run. The table below is from the clean-clone run of commit `559f131`, before the period bench
+was split into period and drift, fine_dnl searched its offsets, close_stop started from the
+operating point, the ring benches ran the converter's core and the lsb_mismatch row came in.
+Stage 3 adds the model bench at four corners, its fault's reruns and the flow, about 90
+run-minutes by estimate.
 
 | bench | runs | minutes |
 |---|---|---|
