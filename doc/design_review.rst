@@ -154,9 +154,8 @@ except where a status names another run.
        the prescaler states take a filtered copy of their own.
      - period bench (project rows period_shot_difference and period_start_states); make
        sweep_stop.
-     - met: with the samplers' tail precharge, 0.0027 to 0.0050 % at tt, ss_cold and ss_hot
-       (clean-clone run of ``0fe3a9f``) and 0.0053 % at ff_cold (``signoff sim`` on
-       ``701e671``)
+     - met: with the samplers' tail precharge, 0.0008 to 0.0050 % at the four corners
+       (clean-clone run of ``0fe3a9f``)
    * - 17
      - The period drifts 0.15 % over the first 60 ns of a shot, so long shots read several LSB
        off.

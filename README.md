@@ -86,9 +86,9 @@ sampler, on commit `701e671`, whose sampler cell is the same).
 | lsb_mismatch | at most 35 ps | 34.02 ps (32.31 to 34.02), 10 mismatch samples, sim | ss_hot | extracted | met |
 | dnl_ss_hot | at most 0.5 LSB | not read | ss_hot | extracted | not read yet |
 | span_error_mismatch | at most 2 LSB | not read | tt | extracted | not read yet |
-| period_shot_difference | at most 0.03 % | 0.0050 % at ss_cold (0.0027 to 0.0050), ff_cold not read | tt, ss_cold, ss_hot, ff_cold | extracted | met where read |
-| period_drift | at most 0.03 % | 0.0069 % at tt, sim; the other corners not read | tt, ss_cold, ss_hot, ff_cold | extracted | met where read |
-| period_start_states | at least 2 | 2 at tt, ss_cold and ss_hot | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| period_shot_difference | at most 0.03 % | 0.0050 % at ss_cold (0.0008 to 0.0050) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| period_drift | at most 0.03 % | 0.0078 % at ss_cold, 0.0064 % at ss_hot; tt and ff_cold not read (0.0069 % at tt, sim) | tt, ss_cold, ss_hot, ff_cold | extracted | met where read |
+| period_start_states | at least 2 | 2 | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | prescaler_counts | 0 missed | not read | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | not read yet |
 | prescaler_delay | 5.5 to 8.5 LSB | not read | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | not read yet |
 | converter_duty_low, _high | 40 to 60 % | not read | tt, ss_cold, ss_hot, ff_cold | schematic | not read yet |
