@@ -205,7 +205,7 @@ Two longer runs stay outside CI, and their results are recorded in `doc/design_n
 `SIGNOFF OPEN bodring (not signed off)` while rows in `signoff/pending` stay open, and
 `tools/bench_times.py` prints the sum last. The clean-clone `.ci/run` of commit `0fe3a9f`
 (empty HOME, 8 cores, with two or three other ngspice runs on the machine) had not finished
-after 77 minutes, and its drift bench's runs took 30 to over 41 minutes each, so it is over
+after 77 minutes, and its drift bench's runs took 27 to over 41 minutes each, so it is over
 the 45 minutes and 30 minutes a run aimed at, and its bench times are not in this README. The
 drift bench's limit is 75 minutes for that reason. signoff starts the benches of the specification's rows first, so the
 drift and period benches, whose rows are the project's, start late and set the end of the
