@@ -87,14 +87,14 @@ sampler, on commit `701e671`, whose sampler cell is the same).
 | dnl_ss_hot | at most 0.5 LSB | not read | ss_hot | extracted | not read yet |
 | span_error_mismatch | at most 2 LSB | not read | tt | extracted | not read yet |
 | period_shot_difference | at most 0.03 % | 0.0050 % at ss_cold (0.0008 to 0.0050) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| period_drift | at most 0.03 % | 0.0078 % at ss_cold, 0.0064 % at ss_hot; tt and ff_cold not read (0.0069 % at tt, sim) | tt, ss_cold, ss_hot, ff_cold | extracted | met where read |
+| period_drift | at most 0.03 % | 0.0082 % at ff_cold (0.0064 to 0.0082) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | period_start_states | at least 2 | 2 | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| prescaler_counts | 0 missed | not read | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | not read yet |
-| prescaler_delay | 5.5 to 8.5 LSB | not read | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | not read yet |
-| converter_duty_low, _high | 40 to 60 % | not read | tt, ss_cold, ss_hot, ff_cold | schematic | not read yet |
-| sampler_resolution | 0 wrong decisions | 0 at the four corners, sim | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| start_stop_events | 0 | 0 at tt and ss_hot, sim | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| close_stop_codes | 0 wrong codes | 0 at tt, sim; ss_hot not read | tt, ss_hot | extracted | met where read |
+| prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
+| prescaler_delay | 5.5 to 8.5 LSB | 6.62 to 6.87 LSB | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
+| converter_duty_low, _high | 40 to 60 % | 52.5 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| sampler_resolution | 0 wrong decisions | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| start_stop_events | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
+| close_stop_codes | 0 wrong codes | 0 | tt, ss_hot | extracted | met |
 | halt_crossings | at most 3 | 3 at ss_hot, 2 at the other corners, sim | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met, no margin at ss_hot |
 | halt_runts | 0 | 0, sim | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
 | halt_partials | 0 | 0, sim | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
