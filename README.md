@@ -95,9 +95,9 @@ sampler, on commit `701e671`, whose sampler cell is the same).
 | sampler_resolution | 0 wrong decisions | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | start_stop_events | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | close_stop_codes | 0 wrong codes | 0 | tt, ss_hot | extracted | met |
-| halt_crossings | at most 3 | 3 at ss_hot, 2 at the other corners, sim | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met, no margin at ss_hot |
-| halt_runts | 0 | 0, sim | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
-| halt_partials | 0 | 0, sim | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
+| halt_crossings | at most 3 | 3 at ss_hot, 2 at the other corners | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met, no margin at ss_hot |
+| halt_runts | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
+| halt_partials | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
 | stage_delay (mcml_stage) | at most 35 ps | 33.58 ps (27.89 to 33.58) | tt, ss_hot, ff_cold | extracted | met |
 | closer_delay_ratio (mcml_closer) | at most 1.15 | 1.128 (1.113 to 1.128) | tt, ss_hot, ff_cold | extracted | met |
 | ring_lsb (ring) | at most 35 ps | 32.90 ps (27.61 to 32.90) | tt, ss_hot, ff_cold | extracted | met |
