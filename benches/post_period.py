@@ -64,6 +64,7 @@ def main():
     difference = measure.worst_pair_difference_pct(firsts, states)
     print(f"shot_difference_pct = {difference:.5f}")
 
+
 if __name__ == "__main__":
     try:
         main()

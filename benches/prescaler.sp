@@ -11,7 +11,7 @@ Vdrv vdd vdd_drv 0
 Vps vdd vdd_ps 0
 Vconv vdd vdd_conv 0
 
-* ring with its phase loads, started first to give the corner's period
+* the converter's core, whose ring runs first to give the corner's period
 .include spice/tdc_core.sp
 .include spice/phase_load.sp
 .include spice/ring.sp
