@@ -48,7 +48,9 @@ Vstop stop_source 0 pwl(0 0 43n 0 43.03n {vdd} 48n {vdd} 48.03n 0
 + 812.5n 0 812.53n {vdd} 817.5n {vdd} 817.53n 0)
 Rstop stop_source stop 50
 
-.option method=gear reltol=1e-4 klu
+* The logic's XSPICE devices hold trtol at 1 at most. At 0.3 the ring runs within 0.1 % of a
+* 1 ps step limit at no extra cost, and a 300 ps limit lets the gaps between shots take long steps.
+.option method=gear reltol=1e-4 klu trtol=0.3
 .control
 set wr_vecnames
 set wr_singlescale
@@ -57,7 +59,7 @@ save v(valid) v(overflow) v(stop) v(xcore.p3) v(xcore.n3) v(code0) v(code1) v(co
 + v(code15) v(code16) v(code17)
 
 * End 23 ns after the last start, before any stop, so that shot gives no code to match.
-tran 100p 903n
+tran 100p 903n 0 300p
 echo "close_stop bench: transient done"
 
 * ring period over fifty cycles of the last start

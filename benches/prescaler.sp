@@ -91,9 +91,10 @@ save v(qa0p) v(qa0n) v(qa1p) v(qa1n) v(qb0p) v(qb0n) v(qb1p) v(qb1n) v(ca1) v(cb
 save v(xpsa.xslave0.tail) v(xpsa.xslave0.track) v(xpsa.xslave0.hold)
 save i(vtap) i(vdrv) i(vps) i(vconv)
 
-* Measure the ring period, then clock the prescalers at it with the ring idle.
+* Measure the ring period, then clock the prescalers at it with the ring idle. The period is
+* only the source's, so a 2 ps step limit serves (0.06 % long against 0.5 ps at tt).
 save v(xcore.p3) v(xcore.n3)
-tran 0.5p 7n
+tran 2p 6n
 let d3 = v(xcore.p3) - v(xcore.n3)
 meas tran ring_first when d3=0 rise=3
 meas tran ring_last when d3=0 rise=13

@@ -7,12 +7,14 @@ bodring ring period against supply
 
 .option method=gear reltol=1e-4
 .control
+* A 1 ps step limit reads the LSB within 0.015 % of a 0.5 ps limit at the four corners, and the
+* 0.5 ps limit within 0.01 % of 0.05 ps (design notes, time figures against the step control).
 save v(xcore.p3) v(xcore.n3)
 
 * period at the low end of the supply range
 alterparam vdd = 1.08
 reset
-tran 0.5p 6n
+tran 1p 6n
 let d3 = v(xcore.p3) - v(xcore.n3)
 meas tran tfirst when d3=0 rise=3
 meas tran tlast when d3=0 rise=13
@@ -22,7 +24,7 @@ set lsb_low = "$&lsb_low"
 * period at the high end
 alterparam vdd = 1.32
 reset
-tran 0.5p 6n
+tran 1p 6n
 let d3 = v(xcore.p3) - v(xcore.n3)
 meas tran tfirst when d3=0 rise=3
 meas tran tlast when d3=0 rise=13

@@ -616,6 +616,17 @@ the machine for the clean-clone CI run, so range_crossings stays open. The presc
 and -40 C with 1.32 V, where the ring's own period is 373 ps. That case is meant for the fast
 corner and is not a row.
 
+The prescaler, mcml2cmos, strongarm, start_stop and halt benches then ran at all six crossings
+on commit ``5c43556`` (``signoff sim`` of ``benches/crossings/crossings.toml``). The prescaler
+missed no count (d 5.77 to 7.18 LSB), the converters' duty cycle was 52.5 to 54.5 %, and the
+sampler and the control made no wrong decision or event. The halt bench gave no closer runt, two
+stage-3 crossings at four crossings and three at ss transistors with bcs passives. At ff
+transistors with wcs passives four of its eight stops each left one partial stage-3 excursion,
+with run switching 0.35 to 0.50 ns after stop. Run falls a fixed CMOS delay after the phase-2
+edge, and there the fast transistors put that fall too few LSB of the slow ring after the edge,
+inside stage 3's transition. The crossings configuration had no halt_partials row, and it now
+holds one. The miss stays in the open list with halt_window.
+
 Stop swept over one period
 --------------------------
 

@@ -30,7 +30,9 @@ Rstart start_source start 50
 Vstop stop_source 0 pulse(0 {vdd} {first + interval} 30p 30p 5n {spacing + step})
 Rstop stop_source stop 50
 
-.option method=gear reltol=1e-4 klu
+* The logic's XSPICE devices hold trtol at 1 at most. At 0.3 the ring runs within 0.1 % of a
+* 1 ps step limit at no extra cost.
+.option method=gear reltol=1e-4 klu trtol=0.3
 .control
 set wr_vecnames
 set wr_singlescale
