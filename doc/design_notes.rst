@@ -191,6 +191,88 @@ Time figures against the step control
    the 10 ps one. With the ring fixture that is the converter's core, the ring bench reads
    29.840 ps at tt, within 0.003 % of the converged one-shot converter.
 
+Step control of the converter's core
+   The study ran again on commit ``5c43556``, whose ring fixture is the converter's core
+   (``signoff sim`` of edited copies of the decks, up to ten runs on the machine at once, so
+   the minutes compare only within this note). The ring bench read:
+
+   =========  ========  ========  ========
+   corner     0.5 ps    1 ps      2 ps
+   =========  ========  ========  ========
+   tt         29.840    29.843    29.856
+   ss_cold    31.989    31.992
+   ss_hot     32.891    32.894
+   ff_cold    27.600    27.604
+   =========  ========  ========  ========
+
+   At tt the three runs took 2.6, 1.4 and 0.7 minutes. The ring, ring_supply and ring_period
+   benches now run a 1 ps limit, 0.015 % at most from 0.5 ps and so within 0.03 % of the
+   0.05 ps figures. The prescaler bench reads its clock period at 2 ps, because that period
+   only sets its source.
+
+   In the whole converter it is trtol that sets the ring's speed, not the 10 ps limit, which
+   only sets the idle steps. The span bench at tt read:
+
+   ======================  =========  ========  ========  =======
+   step limit, trtol       LSB (ps)   codes     error     minutes
+   ======================  =========  ========  ========  =======
+   10 ps, 1 (as landed)    29.910     31, 700   0.33      5.3
+   30 ps, 1                29.910     31, 700   0.33      4.1
+   10 ps, 0.5              29.884     31, 701   0.74      5.0
+   10 ps, 0.3              29.871     31, 701   0.46      5.4
+   30 ps, 0.3              29.871     31, 701   0.46      4.9
+   10 ps, 0.1              29.854     31, 701   0.08      7.6
+   30 ps, 0.1              29.855     31, 701   0.08      6.3
+   3 ps, 7                 29.878     31, 701   0.60      9.1
+   2 ps, 7                 29.856     31, 701   0.11      14.0
+   1 ps, 7                 29.843     31, 702   0.82      27.8
+   ======================  =========  ========  ========  =======
+
+   ``set xtrtol=0.3`` printed an override of trtol to 0, so a trtol below 1 is set with
+   ``.option trtol``, which the XSPICE devices leave alone. The code benches (span,
+   full_scale, shots, close_stop, and sweep_stop outside CI) now run trtol 0.3. Span and
+   full_scale take a 30 ps limit, shots a 1 ns limit for its power-up (9.0 against 14.5
+   minutes, the same codes and 10.149 against 10.152 mW) and close_stop 300 ps (10.9 against
+   11.6 minutes, no wrong code). At the other corners the span bench read:
+
+   =========  ====================  ====================  ====================
+   corner     2 ps, trtol 7         30 ps, trtol 0.3      10 ps, trtol 1
+   =========  ====================  ====================  ====================
+   ss_cold    32.003 ps, 29, 655    32.027 ps, 29, 655    29, 653
+   ss_hot     32.904 ps, 29, 637    32.933 ps, 29, 636    29, 635
+   ff_cold    27.618 ps, 33, 758    27.634 ps, 33, 757    33, 756
+   =========  ====================  ====================  ====================
+
+   The last column is the clean-clone CI run of commit ``0fe3a9f``. The 21 ns code falls
+   0.17 LSB from a code boundary at tt (701.17 from the 1 ps run's LSB and offset), and 0.05 %
+   of LSB moves a 700-LSB code by 0.35 LSB, so codes equal to the finest run at every corner
+   need about a 1 ps limit, 28 minutes a span run. converged_codes stays open for that reason.
+   The 2 ps runs put the span error at 1.07 LSB at ss_cold and 0.83 LSB at ff_cold, against
+   0.57 LSB in the landed decks.
+
+   The period and drift figures are differences within one run. The period bench read a shot
+   difference of 0.00265 % at 10 ps and 0.00176 % at 30 ps (tt, trtol 1, the same 358.92 ps),
+   so it and the drift bench now run 30 ps with trtol 1. The drift bench read 0.00690 % at
+   10 ps and trtol 1, 0.00542 % at 2 ps and trtol 7, and 0.01021 % at 10 ps and trtol 7. The
+   first of these is 0.0015 % from the 2 ps run, and the last 0.0048 %. A 1 ps run stopped on
+   a time step too small at the stop, 250 ns, after 49 minutes.
+
+One ring at every corner
+   Converged, the converter's ring and the ring bench agree at every corner. The 1 ps ring
+   bench against the span bench's 21 ns shot at 2 ps and trtol 7 (the runs of the note above)
+   gives 29.843 against 29.856 ps at tt, 31.992 against 32.003 ps at ss_cold, 32.894 against
+   32.904 ps at ss_hot and 27.604 against 27.618 ps at ff_cold, 0.03 to 0.05 % apart. The span
+   bench at 1 ps reads 29.843 ps at tt, the ring bench's figure.
+
+CI run time
+   With these step controls the clean-clone ``.ci/run`` of commit ``56e4485`` took 48 minutes
+   and 340 run-minutes, against 77 minutes and over on commit ``0fe3a9f``, with every row met
+   as before except that span_error now reads 1.53 LSB at ss_cold (the 2 ps run above gives
+   1.07 LSB there). The drift bench's four runs took 15.3 to 25.7 minutes and start about
+   12 minutes in, after the benches of the specification's rows, so they set the end of the
+   run. The ring bench's mismatch samples at ss_hot show the lowest tail 6.7 mV under its
+   2 ID/gm at the worst sample (tail_margin holds the nominal corners only, 4.1 mV at ss_hot).
+
 Replica error at ss_hot
    With a 4 um PMOS mirror the replica OTA's diode took 0.76 V at ss_hot, which left the
    input pair 0.13 to 0.17 V of Vds, at the edge of triode. The loop gain fell to 10 dB and

@@ -205,21 +205,24 @@ except where a status names another run.
      - Figures move with the step control: 0.5 % with a 10 ps step limit and 1.9 % with trtol 7
        on the schematic ring at tt.
      - serious
-     - The ring-type benches keep their 0.5 ps limit, which a 0.05 ps limit and trtol 1 move
-       by under 0.01 %, and fine_dnl takes its crossings at 1 ps (0.014 % from 0.1 ps). The
-       whole-converter benches keep 10 ps, because their rows are ratios within one run.
-     - step-control study in the design notes (``signoff sim`` runs at 0.05 to 10 ps and
-       trtol 1 and 7).
-     - open: the whole converter's codes at 10 ps differ by one from the 2 ps run, the finest
-       that runs (converged_codes in the open list)
+     - The ring-type benches run a 1 ps limit, 0.015 % from 0.5 ps at the four corners, and
+       fine_dnl takes its crossings at 1 ps. In the whole converter trtol sets the ring's
+       speed, so the code benches run trtol 0.3 (0.09 % from 1 ps at tt) with long idle
+       steps, and the period and drift benches keep trtol 1, within 0.0015 % of 2 ps.
+     - step-control study in the design notes (``signoff sim`` runs at 0.05 to 30 ps and
+       trtol 0.1 to 7, span at four corners).
+     - open: codes equal the 2 ps run at tt and ss_cold and read one lower at ss_hot and
+       ff_cold, and the 1 ps run reads one higher at tt (converged_codes in the open list)
    * - 27
      - The ring bench and the converter's ring differ by 1.1 % at tt once converged (30.19
        against 29.86 ps), so a model fitted to one misses the other.
      - serious
      - One phase load cell on every phase, and a ring fixture that is the converter's analog
        core without its logic, in every bench that needs the ring.
-     - ring bench against a one-shot whole-converter deck, both at 0.5 ps.
-     - met at tt: 29.840 against 29.839 ps; not yet compared at the other corners
+     - ring bench at 1 ps against the span bench's 21 ns shot at 2 ps and trtol 7, at the
+       four corners.
+     - met: 0.03 to 0.05 % apart (29.843 against 29.856 ps at tt, 32.894 against 32.904 ps
+       at ss_hot)
    * - 28
      - The LSB spreads 2.1 % (one standard deviation) over mismatch at tt, so a slow die at
        ss_hot passes 35 ps.
@@ -233,6 +236,8 @@ except where a status names another run.
      - CI takes 65 minutes and 445 run-minutes before stage 3 adds its benches.
      - serious
      - fine_dnl searches the sampler offsets, close_stop starts from the operating point,
-       the period bench is split in two, and the whole-converter decks use KLU.
+       the period bench is split in two, the whole-converter decks use KLU, the ring benches
+       run a 1 ps limit, and the whole-converter decks take long idle steps.
      - ``tools/bench_times.py`` on the clean-clone run.
-     - open: see the README's bench times
+     - open: 48 minutes and 340 run-minutes on commit ``56e4485``, longest run 25.7 minutes
+       (ci_budget in the open list)

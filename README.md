@@ -51,26 +51,23 @@ resistor folded in 15 segments.
 ## Results
 
 The table holds every row of the specification, then the rows that the project adds for its
-own blocks. The figures come from the clean-clone `.ci/run` of commit `0fe3a9f` on 2026-12-23,
+own blocks. The figures come from the clean-clone `.ci/run` of commit `56e4485` on 2026-12-23,
 read from its run folders. The worst value over the listed corners is given, with the range
 where there are several. *extracted* means that the drawn ring and replica bias are simulated
 from their extracted netlists, with the other blocks as schematics with estimated wire loads.
 signoff's own table (`build/signoff/bodring/spec/table.md`) says *met on the schematic* for
 every row whose bench also holds blocks that are not drawn (samplers, taps, prescalers,
 control, logic), even where the ring and replica bias in that bench are extracted, so the
-source column below names what is extracted. That run had not finished when this table was
-written, so rows marked *not read* wait for its figures, and *sim* marks a figure from a
-`signoff sim` run of the same bench on the working tree that became commit `0fe3a9f` (for the
-sampler, on commit `701e671`, whose sampler cell is the same).
+source column below names what is extracted.
 
 | row | limit | figure | corners | source | status |
 |---|---|---|---|---|---|
 | lsb | at most 35 ps | 32.89 ps (27.60 to 32.89) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| lsb_supply | at most 4 % | 2.71 % (2.19 to 2.71) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| lsb_supply | at most 4 % | 2.70 % (2.19 to 2.70) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | lsb_slow (stretch) | at most 25 ps | 32.89 ps (31.99 to 32.89) | ss_cold, ss_hot | extracted | unmet, printed only |
-| function_tt | at most 2 LSB | 0.56 LSB | tt | extracted | met |
-| span_error | at most 2 LSB | 0.57 LSB (0.29 to 0.57) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| full_scale | at least 40 ns | 40.91 ns, no overflow | ff_cold | extracted | met |
+| function_tt | at most 2 LSB | 0.72 LSB | tt | extracted | met |
+| span_error | at most 2 LSB | 1.53 LSB at ss_cold (0.25 to 1.53) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| full_scale | at least 40 ns | 40.93 ns, no overflow | ff_cold | extracted | met |
 | dnl | at most 0.5 LSB | 0.23 LSB, 20 mismatch samples | tt | extracted | met |
 | power | at most 12 mW | 10.15 mW, logic not included | tt | extracted | met for the transistors |
 | phase_margin | at least 55 deg | 84.8 deg (84.8 to 96.3) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
@@ -83,11 +80,11 @@ sampler, on commit `701e671`, whose sampler cell is the same).
 | flow_slack_slow | at least 0 ns | not measured | | flow | open, flow not run yet |
 | flow_slack_fast | at least 0 ns | not measured | | flow | open, flow not run yet |
 | tail_margin | at least 0 V | 4.1 mV at ss_hot (4.1 mV to 0.32 V) | tt, ss_cold, ss_hot, ff_cold | extracted | met, thin at ss_hot |
-| lsb_mismatch | at most 35 ps | 34.02 ps (32.31 to 34.02), 10 mismatch samples, sim | ss_hot | extracted | met |
-| dnl_ss_hot | at most 0.5 LSB | not read | ss_hot | extracted | not read yet |
-| span_error_mismatch | at most 2 LSB | not read | tt | extracted | not read yet |
-| period_shot_difference | at most 0.03 % | 0.0050 % at ss_cold (0.0008 to 0.0050) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| period_drift | at most 0.03 % | 0.0082 % at ff_cold (0.0064 to 0.0082) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| lsb_mismatch | at most 35 ps | 34.02 ps (32.31 to 34.02), 10 mismatch samples | ss_hot | extracted | met |
+| dnl_ss_hot | at most 0.5 LSB | 0.19 LSB (0.11 to 0.19), 10 mismatch samples | ss_hot | extracted | met |
+| span_error_mismatch | at most 2 LSB | 0.70 LSB (0.25 to 0.70), 5 mismatch samples | tt | extracted | met |
+| period_shot_difference | at most 0.03 % | 0.0019 % at ss_cold (0.0009 to 0.0019) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| period_drift | at most 0.03 % | 0.0069 % at ff_cold (0.0051 to 0.0069) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | period_start_states | at least 2 | 2 | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | prescaler_delay | 5.5 to 8.5 LSB | 6.62 to 6.87 LSB | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
@@ -110,7 +107,7 @@ the schematic ring with the same phase runs in the earlier ring fixture (`signof
 ff_cold). The ring bench now probes the ring's tails by their extracted names, so it runs on
 the extracted ring only.
 
-The converter's offset (the 1 ns shot's code less 1 ns over the LSB) is -1.3 to -3.1 LSB over
+The converter's offset (the 1 ns shot's code less 1 ns over the LSB) is -1.4 to -3.2 LSB over
 the four corners in the span bench. The power row covers the analog core and its bias current.
 The logic runs as RTL in the cosimulation, so its share is not in the figure. `signoff/pending`
 lists every open row with its reason, and also the parts that are not built yet.
@@ -203,34 +200,32 @@ Two longer runs stay outside CI, and their results are recorded in `doc/design_n
 
 `make test` prints the time of each bench after the sign-off run, which ends with the line
 `SIGNOFF OPEN bodring (not signed off)` while rows in `signoff/pending` stay open, and
-`tools/bench_times.py` prints the sum last. The clean-clone `.ci/run` of commit `0fe3a9f`
-(empty HOME, 8 cores, with two or three other ngspice runs on the machine) had not finished
-after 77 minutes, and its drift bench's runs took 27 to over 41 minutes each, so it is over
-the 45 minutes and 30 minutes a run aimed at, and its bench times are not in this README. The
-drift bench's limit is 75 minutes for that reason. signoff starts the benches of the specification's rows first, so the
-drift and period benches, whose rows are the project's, start late and set the end of the
-run. The table below is from the clean-clone run of commit `559f131`, before the period bench
-was split into period and drift, fine_dnl searched its offsets, close_stop started from the
-operating point, the ring benches ran the converter's core and the lsb_mismatch row came in.
-Stage 3 adds the model bench at four corners, its fault's reruns and the flow, about 90
-run-minutes by estimate.
+`tools/bench_times.py` prints the sum last. The table below is from the clean-clone `.ci/run`
+of commit `56e4485` (empty HOME, 8 cores), which took 48 minutes and 340 run-minutes, with
+two other workers' jobs on the machine for part of it. Its longest run was the drift bench at
+ff_cold, 25.7 minutes. That is over the 45 minutes and 320 run-minutes aimed at, and
+ci_budget stays open. signoff starts the benches of the specification's rows first, so the
+drift bench, whose row is the project's, starts after about 12 minutes and sets the end of
+the run. Stage 3 adds the model bench at four corners (at most 3 minutes each), its fault's
+reruns at every corner and the flow, about 40 run-minutes by estimate.
 
 | bench | runs | minutes |
 |---|---|---|
-| period | 4 | 114.2 |
-| fine_dnl | 30 | 81.5 |
-| span | 9 | 48.5 |
-| close_stop | 2 | 29.2 |
-| prescaler | 4 | 23.7 |
-| halt | 4 | 16.0 |
-| shots | 1 | 13.2 |
-| ring_supply | 4 | 11.9 |
-| full_scale | 1 | 6.5 |
-| ring | 4 | 6.0 |
+| drift | 4 | 80.9 |
+| fine_dnl | 30 | 52.7 |
+| span | 9 | 39.1 |
+| period | 4 | 34.4 |
+| prescaler | 4 | 32.9 |
+| ring | 14 | 22.3 |
+| close_stop | 2 | 21.9 |
+| halt | 4 | 17.8 |
+| ring_supply | 4 | 15.0 |
+| shots | 1 | 9.4 |
+| full_scale | 1 | 8.1 |
 | start_stop | 4 | 3.8 |
-| startup | 4 | 0.7 |
-| logic | 1 | 0.6 |
+| startup | 4 | 0.6 |
+| logic | 1 | 0.5 |
 | mcml2cmos | 4 | 0.4 |
 | strongarm | 4 | 0.2 |
 | replica_loop | 4 | 0.1 |
-| total | 84 | 356.4 |
+| total | 98 | 340.1 |
