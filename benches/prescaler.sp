@@ -92,7 +92,7 @@ save v(xpsa.xslave0.tail) v(xpsa.xslave0.track) v(xpsa.xslave0.hold)
 save i(vtap) i(vdrv) i(vps) i(vconv)
 
 * Measure the ring period, then clock the prescalers at it with the ring idle. The period is
-* only the source's, so a 2 ps step limit serves (0.06 % long against 0.5 ps at tt).
+* only the source's, so a 2 ps step limit serves (0.05 % long against 0.5 ps at tt).
 save v(xcore.p3) v(xcore.n3)
 tran 2p 6n
 let d3 = v(xcore.p3) - v(xcore.n3)

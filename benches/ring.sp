@@ -9,8 +9,8 @@ bodring ring period
 .control
 * The ring sits inside the core, so its tails are probed by their extracted names.
 save v(xcore.p3) v(xcore.n3) v(xcore.xring.xs3_tail) v(xcore.xring.xclose_tail)
-* A 1 ps step limit reads the LSB within 0.015 % of a 0.5 ps limit at the four corners, and the
-* 0.5 ps limit within 0.01 % of 0.05 ps (design notes, time figures against the step control).
+* A 1 ps step limit reads the LSB within 0.015 % of a 0.5 ps limit at the four corners (design
+* notes, step control of the converter's core).
 tran 1p 6n
 let d3 = v(xcore.p3) - v(xcore.n3)
 

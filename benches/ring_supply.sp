@@ -7,8 +7,8 @@ bodring ring period against supply
 
 .option method=gear reltol=1e-4
 .control
-* A 1 ps step limit reads the LSB within 0.015 % of a 0.5 ps limit at the four corners, and the
-* 0.5 ps limit within 0.01 % of 0.05 ps (design notes, time figures against the step control).
+* A 1 ps step limit reads the LSB within 0.015 % of a 0.5 ps limit at the four corners (design
+* notes, step control of the converter's core).
 save v(xcore.p3) v(xcore.n3)
 
 * period at the low end of the supply range
