@@ -90,7 +90,8 @@ meas tran srise4 find slope4 at=trise4
 meas tran srise5 find slope5 at=trise5
 
 * Search each sampler's offset over +-50 mV by successive approximation, one decision of all six
-* samplers a run, with the ring idle. Each run starts from the operating point with the clock low
+* samplers a run, with the ring idle. Six steps leave a 1.56 mV bracket, whose midpoint is at most
+* 0.1 ps of crossing time off at the ring's 8 mV/ps slope (0.003 LSB at tt). Each run starts from the operating point with the clock low
 * for 0.5 ns, so every decision starts from a full reset.
 * Read the outputs 2 ns after the clock edge, because a decision grows slower as the search closes
 * in. Close to the threshold it takes up to 1.1 ns at ss_hot, and 1.5 ns on the nominal circuit's
@@ -106,7 +107,7 @@ let low = vector(6) * 0 - 0.05
 let high = vector(6) * 0 + 0.05
 let unfinished_decisions = 0
 let step = 0
-while step < 8
+while step < 6
   let middle = (low + high) / 2
   foreach k 0 1 2 3 4 5
     let value = middle[$k]
@@ -145,7 +146,7 @@ while step < 8
     end
   end
   let step = step + 1
-  echo "fine_dnl: search step $&step of 8 done"
+  echo "fine_dnl: search step $&step of 6 done"
 end
 
 * final brackets, high decision at the top of each

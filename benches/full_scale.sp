@@ -23,7 +23,8 @@ Vstop stop_source 0 pwl(0 0 81n 0 81.03n {vdd} 86n {vdd} 86.03n 0)
 Rstop stop_source stop 50
 
 * The logic's XSPICE devices hold trtol at 1 at most. At 0.3 the ring runs within 0.1 % of a
-* 1 ps step limit at no extra cost, and the 30 ps limit shortens the idle stretches.
+* 1 ps step limit at no extra cost. Idle, the clock's and the sources' edges set the steps, so
+* a 300 ps limit leaves the code as at 30 ps.
 .option method=gear reltol=1e-4 klu trtol=0.3
 .control
 set wr_vecnames
@@ -31,7 +32,7 @@ set wr_singlescale
 save v(valid) v(overflow) v(arm) v(stop_out) v(xcore.b0p) v(xcore.b0n) v(xcore.a0p) v(xcore.a0n) v(xcore.p3) v(xcore.n3) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14)
 + v(code15) v(code16) v(code17)
-tran 10p 120n 0 30p
+tran 10p 120n 0 300p
 
 * ring period over fifty cycles of the shot
 let d3 = v(xcore.p3) - v(xcore.n3)

@@ -8,8 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import measure  # noqa: E402
 
-# offset search of the deck
-SEARCH_FROM, SEARCH_TO, RESOLUTION = -0.05, 0.05, 0.5e-3
+# offset search of the deck: six halvings of 100 mV
+SEARCH_FROM, SEARCH_TO, RESOLUTION = -0.05, 0.05, 0.1 / 2**6
 
 
 def main():

@@ -108,7 +108,8 @@ alterparam ring_on = 0
 reset
 set tstop = 15n
 
-* Run the corner's period, then at the fast corner a margin case at 220 ps.
+* Run the corner's period, then at the fast corner a margin case at 220 ps. A 2 ps step limit
+* reads d within 0.03 % of a 1 ps one at ff_cold, with the same counts, in 60 % of the time.
 * Loop state lives in shell variables, because every run opens a new plot.
 set caseno = 0
 set cases = 1
@@ -120,7 +121,7 @@ repeat 2
     alterparam period = 220p
     reset
   end
-  tran 1p $tstop
+  tran 2p $tstop
   let lsb = $lsb
   if v(vdd)[0] > 1.25
     set cases = 2

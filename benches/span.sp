@@ -25,7 +25,8 @@ Vstop stop_source 0 pwl(0 0 41n 0 41.03n {vdd} 46n {vdd} 46.03n 0
 Rstop stop_source stop 50
 
 * The logic's XSPICE devices hold trtol at 1 at most. At 0.3 the ring runs within 0.1 % of a
-* 1 ps step limit at no extra cost, and the 30 ps limit shortens the idle stretches.
+* 1 ps step limit at no extra cost. Idle, the clock's and the sources' edges set the steps, so
+* a 300 ps limit leaves the codes as at 30 ps and saves a fifth of the run.
 .option method=gear reltol=1e-4 klu trtol=0.3
 .control
 set wr_vecnames
@@ -33,7 +34,7 @@ set wr_singlescale
 save v(valid) v(overflow) v(xcore.p3) v(xcore.n3) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14)
 + v(code15) v(code16) v(code17)
-tran 10p 175n 0 30p
+tran 10p 175n 0 300p
 
 * ring period over fifty cycles of the long shot
 let d3 = v(xcore.p3) - v(xcore.n3)
