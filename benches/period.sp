@@ -28,14 +28,15 @@ Vstop stop_source 0 pwl(0 0 64n 0 64.03n {vdd} 69n {vdd} 69.03n 0
 + 272n 0 272.03n {vdd} 277n {vdd} 277.03n 0)
 Rstop stop_source stop 50
 
-* The 300 ps step limit shortens the idle stretches and leaves the shots' periods alone, which
-* the local truncation error sets at the trtol of 1 that the XSPICE devices allow.
+* The 30 ps step limit shortens the idle stretches and leaves the shots' periods alone, which
+* the local truncation error sets at the trtol of 1 that the XSPICE devices allow. A 300 ps
+* limit moved the first shot's period after power-up by up to 0.007 % at ff_cold.
 .option method=gear reltol=1e-4 klu
 .control
 set wr_vecnames
 set wr_singlescale
 save v(xcore.p3) v(xcore.n3) v(s_live0) v(s_live1) v(s_live2) v(s_live3) v(valid)
-tran 10p 310n 0 300p
+tran 10p 310n 0 30p
 wrdata period.txt v(xcore.p3) v(xcore.n3) v(s_live0) v(s_live1) v(s_live2) v(s_live3) v(valid)
 .endc
 .end

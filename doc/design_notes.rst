@@ -273,6 +273,23 @@ CI run time
    run. The ring bench's mismatch samples at ss_hot show the lowest tail 6.7 mV under its
    2 ID/gm at the worst sample (tail_margin holds the nominal corners only, 4.1 mV at ss_hot).
 
+   A second round cut the run on commit ``889daad``. The code benches' idle steps went from 30
+   to 300 ps, which left the span codes and LSB as before at all four corners (31 and 701 at
+   tt, 29.872 against 29.871 ps) and took 4.3 against 5.3 minutes at tt. The prescaler bench
+   counts at 2 ps, which reads d at ff_cold as 184.85 against 184.80 ps at 1 ps (0.03 %) with
+   the same counts, in 7.5 against 12.7 minutes. The sampler offset search of fine_dnl takes
+   six steps, a 1.56 mV bracket, whose midpoint is at most 0.1 ps of crossing time off. Two
+   mismatch samples at ss_hot read a DNL of 0.1443 and 0.1885 LSB against 0.1460 and
+   0.1886 LSB with eight steps, and a sample took 1.8 against 2.2 minutes at tt. These
+   comparisons are ``signoff sim`` runs of edited copies of the decks, up to five at once.
+
+   The clean-clone ``.ci/run`` of ``889daad`` took 42.7 minutes and 302 run-minutes, with
+   every row met. It also ran drift and period at 300 ps, and there the first shot after
+   power-up came out longer than the later ones. The drift figure at ff_cold read 0.0141 %
+   against 0.0069 % at 30 ps, and the shot difference at ss_cold 0.0044 % against 0.0019 %,
+   more than the 0.002 % within which a period difference must stay when the step control
+   changes. The two benches went back to 30 ps.
+
 Replica error at ss_hot
    With a 4 um PMOS mirror the replica OTA's diode took 0.76 V at ss_hot, which left the
    input pair 0.13 to 0.17 V of Vds, at the edge of triode. The loop gain fell to 10 dB and
