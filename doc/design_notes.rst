@@ -288,7 +288,11 @@ CI run time
    power-up came out longer than the later ones. The drift figure at ff_cold read 0.0141 %
    against 0.0069 % at 30 ps, and the shot difference at ss_cold 0.0044 % against 0.0019 %,
    more than the 0.002 % within which a period difference must stay when the step control
-   changes. The two benches went back to 30 ps.
+   changes. The two benches went back to 30 ps. The clean-clone run of that tree, commit ``8a20c31``,
+   read the figures of the 30 ps runs again (drift 0.0069 % at ff_cold, shot difference
+   0.0019 % at ss_cold) in 46.5 minutes and 331 run-minutes, with three other workers' jobs on
+   the machine. Its benches whose decks had not changed ran 20 to 45 % longer than in the run
+   of ``889daad``.
 
 Replica error at ss_hot
    With a 4 um PMOS mirror the replica OTA's diode took 0.76 V at ss_hot, which left the

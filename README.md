@@ -51,7 +51,7 @@ resistor folded in 15 segments.
 ## Results
 
 The table holds every row of the specification, then the rows that the project adds for its
-own blocks. The figures come from the clean-clone `.ci/run` of commit `56e4485` on 2026-12-23,
+own blocks. The figures come from the clean-clone `.ci/run` of commit `8a20c31` on 2026-12-23,
 read from its run folders. The worst value over the listed corners is given, with the range
 where there are several. *extracted* means that the drawn ring and replica bias are simulated
 from their extracted netlists, with the other blocks as schematics with estimated wire loads.
@@ -201,31 +201,33 @@ Two longer runs stay outside CI, and their results are recorded in `doc/design_n
 `make test` prints the time of each bench after the sign-off run, which ends with the line
 `SIGNOFF OPEN bodring (not signed off)` while rows in `signoff/pending` stay open, and
 `tools/bench_times.py` prints the sum last. The table below is from the clean-clone `.ci/run`
-of commit `56e4485` (empty HOME, 8 cores), which took 48 minutes and 340 run-minutes, with
-two other workers' jobs on the machine for part of it. Its longest run was the drift bench at
-ff_cold, 25.7 minutes. That is over the 45 minutes and 320 run-minutes aimed at, and
-ci_budget stays open. signoff starts the benches of the specification's rows first, so the
-drift bench, whose row is the project's, starts after about 12 minutes and sets the end of
-the run. Stage 3 adds the model bench at four corners (at most 3 minutes each), its fault's
-reruns at every corner and the flow, about 40 run-minutes by estimate.
+of commit `8a20c31` (empty HOME, 8 cores), which took 46.5 minutes and 331 run-minutes with
+three other workers' jobs on the machine. The benches whose decks did not change since the run
+of commit `889daad` (close_stop, halt, start_stop) ran 20 to 45 % longer than there, and that
+run took 42.7 minutes and 302 run-minutes, so ci_budget stays open until a run on an idle
+machine. The longest run was the drift bench at ff_cold, 28.6 minutes. signoff starts the
+benches of the specification's rows first, so the drift bench, whose row is the project's,
+starts after about 11 minutes and ends near the end of the run. Stage 3 adds the model bench
+at four corners (at most 3 minutes each), its fault's reruns at every corner and the flow,
+about 40 run-minutes by estimate.
 
 | bench | runs | minutes |
 |---|---|---|
-| drift | 4 | 80.9 |
-| fine_dnl | 30 | 52.7 |
-| span | 9 | 39.1 |
-| period | 4 | 34.4 |
-| prescaler | 4 | 32.9 |
-| ring | 14 | 22.3 |
-| close_stop | 2 | 21.9 |
-| halt | 4 | 17.8 |
-| ring_supply | 4 | 15.0 |
-| shots | 1 | 9.4 |
-| full_scale | 1 | 8.1 |
-| start_stop | 4 | 3.8 |
-| startup | 4 | 0.6 |
+| drift | 4 | 88.4 |
+| fine_dnl | 30 | 47.0 |
+| period | 4 | 37.0 |
+| span | 9 | 36.9 |
+| close_stop | 2 | 23.7 |
+| prescaler | 4 | 23.0 |
+| halt | 4 | 21.7 |
+| ring | 14 | 20.6 |
+| ring_supply | 4 | 10.6 |
+| shots | 1 | 8.0 |
+| full_scale | 1 | 6.7 |
+| start_stop | 4 | 5.5 |
+| startup | 4 | 0.7 |
 | logic | 1 | 0.5 |
-| mcml2cmos | 4 | 0.4 |
+| mcml2cmos | 4 | 0.5 |
 | strongarm | 4 | 0.2 |
 | replica_loop | 4 | 0.1 |
-| total | 98 | 340.1 |
+| total | 98 | 331.1 |
