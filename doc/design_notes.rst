@@ -761,3 +761,118 @@ levels are beside them.
      - 0.29 V (track), 0.26 V (hold)
      - 0.29 V, 0.26 V
      -
+
+Real-number model
+-----------------
+
+``model/tdc_core_model.sv`` stands in for the analog core when the logic runs in Icarus. It
+holds the ring as six positions, each with a rising and a falling delay. The closer (position
+0) drives phase 0 high unless run and phase 5 are both high, and stage K drives phase K to
+follow phase K-1. Every crossing comes its block's rising or falling delay after the input
+crossing that causes it, and a pulse shorter than a block's delay does not pass the block.
+The idle ring rests with every phase high, so start launches a fall at phase 0, and each lap
+is six falls and then six rises. The period is the sum of the twelve delays, and a difference
+between the halves moves the bins without changing the period.
+
+Run rises so that phase 0 falls ``start_delay`` after start, the closer's delay from run being
+taken as its falling delay. The first stop after start sets the stop latch, which clocks the
+samplers ``stop_delay`` later and switches run off ``halt_delay`` later. The closer then holds
+phase 0 high and the ring runs down until every phase is high. Prescaler A counts the rising
+and prescaler B the falling crossings of phase 3. Each is a Johnson counter that changes state
+d after its crossing and starts a shot from the state that the last shot left (11 after
+power-up, or a state that the testbench presets). The s_stop samplers read both prescalers at
+the clock edge. Fine sampler K reads phase K as positive while its differential voltage is above
+the sampler's offset, so near a crossing of slope S it sees the crossing offset/S late. A
+positive offset therefore delays a rise and advances a fall.
+
+Every time is rounded to a whole fs as it is read, so the crossings land exactly where their
+delays add up. The logic test predicts each code from the delays alone, as the number of
+crossings, as the samplers see them, from phase 0's first crossing to the clock edge, less one
+and not below zero.
+
+The model leaves out these effects:
+
+* The period's drift over a shot and its change from shot to shot (about 0.006 % and 0.001 %
+  at tt), so every lap takes the same time.
+* The halt's retiming on phase 2's rising crossing. Run switches off a fixed ``halt_delay``
+  after the stop latch sets, while the circuit's delay varies by up to one period with the
+  stop's phase, so the model's crossings after stop are not the circuit's. The halt bench
+  covers those.
+* The stop window before start. The circuit takes a stop up to about 0.1 ns before start, and
+  the model ignores it.
+* The delay from launch to the sampler clock (see the note below).
+* Sampler metastability, the s_stop samplers' offsets, the converters' delay to s_live and the
+  shape of a runt.
+
+The INL comes from sweeps of start-to-stop intervals through ``rtl/tdc_logic.sv`` around the
+model (``make -s -C model sweep``). Each sweep has fine windows of two ring periods that start
+0.1, 20 and 40.3 ns after start, stepped in quarter LSBs with every code step bisected to 1/256
+LSB, and coarse points every 0.5 ns from 0.5 to 41 ns. A straight line is fitted by least
+squares to the code transition levels of the fine windows. The INL is the largest distance of
+a transition level from the line, in LSB of the line, or, if larger, the distance by which a
+point's interval lies outside the span that the line gives its code. A point that reads code 0
+counts only above the line's first code. ``inl_mismatch_lsb`` is the worst INL of ten sweeps
+whose fine-sampler offsets each add a normal draw (seed 1) to the file's. Its sigma, 12.45 mV,
+is the standard deviation of the 120 sampler offsets of the fine_dnl mismatch run (20 samples
+at tt) in the CI run of commit ``889daad``.
+
+``model/typical.params`` is a hand-made first version until the model bench regenerates it.
+It spreads the ring bench's 29.843 ps LSB at tt over ten equal stage delays and two closer
+delays of 1.12 stage delays, with equal rising and falling delays, slopes of 9 V/ns, no sampler
+offset, d of 6.75 LSB, a stop path estimated at 85 ps, a start path 2.2 LSB longer (the code
+offset at tt) and the halt bench's least stop-to-run delay, 254 ps.
+
+These runs were made on the model as committed, in Icarus 13 on a machine shared with other
+jobs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - parameter file
+     - result
+   * - ``make -s -C tests/logic figures``
+     - ``model/typical.params``
+     - 905 checks, failures 0, unknown_outputs 0, 15 s
+   * - the same with the Johnson-order fault patched into a copy
+     - ``model/typical.params``
+     - failures 600
+   * - ``make -s -C model sweep``
+     - ``model/typical.params``
+     - model_lsb_ps 29.8432 (the delays' sum over twelve), inl_lsb 0.0492, inl_mismatch_lsb
+       0.1501, 9.4 s
+   * - the logic test and the sweep
+     - scratch file like ff_cold (27.6 ps, rising and falling delays 3 % apart, d 6.62 LSB,
+       offsets of 5 mV sigma), not kept
+     - failures 0, unknown_outputs 0; model_lsb_ps 27.6002, inl_lsb 0.0794, inl_mismatch_lsb
+       0.1911, 10.7 s
+   * - the logic test and the sweep
+     - scratch file like ss_hot (32.9 ps, 5 % apart, d 6.87 LSB, halt 300 ps), not kept
+     - failures 0, unknown_outputs 0; model_lsb_ps 32.9001, inl_lsb 0.0665, inl_mismatch_lsb
+       0.1548, 9.3 s
+
+The closer's 1.12 ratio alone gives 0.049 LSB of INL by hand, against 0.0492 from the sweep.
+The model has not yet been compared with the transistors, which is the model bench's task.
+
+Stop before the ring's first crossing read code 11
+   The model's first stop latch took a stop as soon as it came after start. With ``stop_delay``
+   2.2 LSB shorter than ``start_delay``, a stop within about 65 ps of start then clocked the
+   samplers before phase 0's first crossing. The fine code was the idle 111111 (index 11),
+   prescaler A was trusted and had not moved, and the logic gave code 11 instead of 0. The
+   circuit's stop latch also waits for launch, and the close_stop bench reads code 0 for stops
+   from 0 to 0.07 ns after start. The file has no delay for that path, so the model clocks such
+   a stop's samplers in the middle of the first bin and halts the ring as much later. The logic
+   still reads 11 for a clock edge before the first crossing, so it relies on the stop latch
+   for these stops.
+
+Overflow case timed out on the model's ring
+   The logic test's overflow case waited 1000 clock cycles, enough for 16384 laps of the old
+   stand-in's 216 ps period but not of the model's 358 ps. It now waits for 16400 of the
+   model's periods.
+
+Parameter reader on Icarus 13
+   A first reader held its names in a string array inside a class. Icarus 13 gave every element
+   of such an array the last value written, ignored ``break`` in a ``for`` loop, stopped with a
+   segmentation fault on a method call inside a ``for`` loop that declared its own variable,
+   and read ``"\r"`` as ``r``, which split ``delay_rise_0`` in two. The reader is now a module
+   with scalar strings and plain loops, and it compares carriage returns by their code.

@@ -5,6 +5,7 @@
 module tdc_logic_tb;
 
   localparam real CLK_PERIOD_PS = 5000.0;
+  localparam real FS_PER_PS = 1000.0;
   localparam logic [17:0] FULL_CODE = 18'h3FFFF;
 
   logic        clk = 1'b0;
@@ -26,7 +27,7 @@ module tdc_logic_tb;
   bit watching = 1'b0;
   int after_stop_seen[7];
 
-  core_model core (
+  tdc_core_model core (
     .start   (start),
     .stop    (stop),
     .arm     (arm),
@@ -51,6 +52,62 @@ module tdc_logic_tb;
   );
 
   always #(CLK_PERIOD_PS / 2) clk = ~clk;
+
+  // Ring timing from the model, in fs from phase 0's first crossing after start
+  real crossing_time[13];
+  real period;
+  real lsb;
+  real typical_prescaler_delay;
+  real typical_halt_delay;
+
+  function automatic real whole_fs(input real fs);
+    return real'(longint'(fs));
+  endfunction
+
+  // Add up the delays of the blocks that make each crossing of one lap, falls first
+  function automatic void learn_ring();
+    crossing_time[0] = 0.0;
+    for (int c = 1; c <= 12; c++)
+      crossing_time[c] = crossing_time[c - 1]
+                       + (c % 12 < 6 ? core.delay_fall[c % 6] : core.delay_rise[c % 6]);
+    period = crossing_time[12];
+    lsb = period / 12.0;
+    typical_prescaler_delay = core.prescaler_delay;
+    typical_halt_delay = core.halt_delay;
+  endfunction
+
+  // Crossing c as its fine sampler sees it, moved by the sampler's offset over the slope
+  function automatic real seen_time(input int c);
+    int j = c % 12;
+    return (c / 12) * period + crossing_time[j]
+         + (j < 6 ? core.shift_fall[j % 6] : core.shift_rise[j % 6]);
+  endfunction
+
+  // Code due for a stop this long after start, and the sampling instant's distance to the
+  // nearest crossing that the samplers see. A stop close to start clocks the samplers no
+  // earlier than the model's earliest sample.
+  task automatic predict(input real interval, output int code, output real margin);
+    real instant;
+    int  first_lap;
+    int  count;
+
+    instant = interval + core.stop_delay - core.start_delay;
+    if (instant < core.earliest_sample) instant = core.earliest_sample;
+    first_lap = instant > period ? $rtoi(instant / period) - 1 : 0;
+    count = 12 * first_lap;
+    margin = period;
+    for (int c = 12 * first_lap; c < 12 * (first_lap + 3); c++) begin
+      if (seen_time(c) <= instant) count++;
+      if (seen_time(c) - instant < margin && instant - seen_time(c) < margin)
+        margin = seen_time(c) > instant ? seen_time(c) - instant : instant - seen_time(c);
+    end
+    code = count > 0 ? count - 1 : 0;
+  endtask
+
+  // Stop interval that puts the sampling instant at a time after phase 0's first crossing
+  function automatic real interval_for(input real instant);
+    return whole_fs(instant - core.stop_delay + core.start_delay);
+  endfunction
 
   // Record a check
   task automatic check(input bit ok, input string what);
@@ -124,19 +181,26 @@ module tdc_logic_tb;
 
   int shot_number = 0;
 
-  // Fire one shot with stop P LSB after start and check the code
-  task automatic shot(input string label, input real phase_lsb,
+  // Fire one shot with stop the given fs after start and check the code
+  task automatic shot(input string label, input real requested,
                       input bit early_stop = 1'b0, input bit second_stop = 1'b0,
                       input bit late_start = 1'b0);
+    real interval;
     int  expected;
+    real margin;
+    bit  code_ok;
     int  valids_before;
     int  limit;
     bit  seen;
-    real interval_ps;
 
-    expected = int'($floor(phase_lsb));
-    interval_ps = phase_lsb * core.lsb_ps;
-    limit = int'(interval_ps / CLK_PERIOD_PS) + 40;
+    // Take a stop that would have to come before start 1 ps after it instead
+    interval = requested;
+    if (interval < 1000.0) begin
+      $display("NOTE %s: stop %0.3f ps after start moved to 1 ps", label, interval / FS_PER_PS);
+      interval = 1000.0;
+    end
+    predict(interval, expected, margin);
+    limit = int'(interval / FS_PER_PS / CLK_PERIOD_PS) + 40;
     shot_number++;
     wait_ready(337.0 * (shot_number % 15));
 
@@ -150,7 +214,7 @@ module tdc_logic_tb;
 
     valids_before = valid_count;
     pulse_start();
-    #(interval_ps);
+    #(interval / FS_PER_PS);
     pulse_stop();
 
     // Later edges change nothing
@@ -166,27 +230,48 @@ module tdc_logic_tb;
     wait_valid(limit, seen);
     #(1.0);
     if (core.crossings_after_stop < 7) after_stop_seen[core.crossings_after_stop]++;
-    check(seen && !overflow && code == 18'(expected) && valid_count == valids_before + 1,
-          $sformatf("%s: P %0.3f code %0d expected %0d overflow %b after-stop crossings %0d",
-                    label, phase_lsb, code, expected, overflow, core.crossings_after_stop));
+
+    // A sampling instant on a crossing to the fs may read either side of it
+    code_ok = code == 18'(expected) || (margin < 1.0 && expected > 0 && code == 18'(expected - 1));
+    check(seen && !overflow && code_ok && valid_count == valids_before + 1,
+          $sformatf("%s: stop %0.3f ps code %0d expected %0d overflow %b after-stop crossings %0d",
+                    label, interval / FS_PER_PS, code, expected, overflow, core.crossings_after_stop));
   endtask
 
-  // Keep the stand-in's timing for the next shots
-  task automatic set_core(input real delay_lsb, input real halt_lsb);
-    core.delay_lsb = delay_lsb;
-    core.halt_lsb = halt_lsb;
+  // Fire one shot whose samplers clock this many LSB after phase 0's first crossing
+  task automatic shot_at(input string label, input real instant_lsb,
+                         input bit early_stop = 1'b0, input bit second_stop = 1'b0,
+                         input bit late_start = 1'b0);
+    shot(label, interval_for(instant_lsb * lsb), early_stop, second_stop, late_start);
+  endtask
+
+  // Set the prescaler delay, and the halt in LSB after the sampler clock
+  task automatic set_core(input real prescaler_lsb, input real halt_lsb);
+    core.prescaler_delay = whole_fs(prescaler_lsb * lsb);
+    core.halt_delay = core.stop_delay + whole_fs(halt_lsb * lsb);
+  endtask
+
+  task automatic set_typical();
+    core.prescaler_delay = typical_prescaler_delay;
+    core.halt_delay = typical_halt_delay;
   endtask
 
   int lap_counts[] = '{0, 1, 2, 3, 4, 5, 7, 8, 15, 16, 63, 64, 255, 256, 1023, 1024, 4095, 4096, 8191, 16000};
-  real near_crossings[] = '{2.75, 3.25, 5.75, 6.25, 8.75, 9.25, 11.75};
+  int near_crossings[] = '{3, 3, 6, 6, 9, 9, 12};
+  real near_sides[] = '{-0.25, 0.25, -0.25, 0.25, -0.25, 0.25, -0.25};
 
   initial begin : main
     bit   seen;
     int   valids_before;
-    real  phase_lsb;
+    real  instant;
 
-    // Test at the logic's own prescaler delay
+    // Test at the model's typical timing and at the logic's own prescaler delay
+    #(1.0);
+    learn_ring();
     D_LSB = dut.D;
+    $display("model ring: period %0.3f ps, LSB %0.4f ps, d %0.2f LSB, stop %0.1f ps, start %0.1f ps, halt %0.1f ps",
+             period / FS_PER_PS, lsb / FS_PER_PS, core.prescaler_delay / lsb,
+             core.stop_delay / FS_PER_PS, core.start_delay / FS_PER_PS, core.halt_delay / FS_PER_PS);
 
     // Case 4a: every output known from reset on
     $display("case 4a: reset from power-up");
@@ -197,27 +282,36 @@ module tdc_logic_tb;
     check(unknown_outputs == 0 && arm === 1'b0 && valid === 1'b0 && code === '0,
           "outputs known and idle during reset");
 
-    // Case 1: every fine index around each stage-3 crossing
-    $display("case 1: fine indices over lap counts");
-    set_core(D_LSB, 4.0);
+    // Case 1: every fine index, and both sides of the stage-3 and half-lap crossings
+    $display("case 1: fine indices over lap counts at the typical timing");
+    set_typical();
     foreach (lap_counts[i]) begin
       core.preset(2'(i), 2'(i + 1));
-      for (int f = 0; f < 12; f++)
-        shot($sformatf("lap %0d index %0d", lap_counts[i], f), 12.0 * lap_counts[i] + f + 0.5);
-      foreach (near_crossings[j])
-        shot($sformatf("lap %0d near crossing", lap_counts[i]), 12.0 * lap_counts[i] + near_crossings[j]);
+      for (int f = 0; f < 12; f++) begin
+        instant = lap_counts[i] * period + (crossing_time[f] + crossing_time[f + 1]) / 2.0;
+        shot($sformatf("lap %0d index %0d", lap_counts[i], f), interval_for(instant));
+      end
+      foreach (near_crossings[j]) begin
+        instant = lap_counts[i] * period + crossing_time[near_crossings[j]] + near_sides[j] * lsb;
+        shot($sformatf("lap %0d crossing %0d %+0.2f LSB", lap_counts[i], near_crossings[j], near_sides[j]),
+             interval_for(instant));
+      end
     end
+
+    // Case 1b: stop with start and just after it
+    $display("case 1b: stop with and just after start");
+    shot("stop 1 ps after start", 1000.0);
+    shot("stop a quarter LSB after start", whole_fs(lsb / 4.0));
+    shot("stop one LSB after start", whole_fs(lsb));
 
     // Case 2: stop swept over one period for three prescaler delays
     $display("case 2: quarter-LSB sweep with d = D - 0.5, D, D + 0.5");
     for (int k = 0; k < 3; k++) begin
       set_core(D_LSB - 0.5 + 0.5 * k, 4.0);
       for (int q = 0; q < 48; q++) begin
-        // Offset by an eighth so that no sample lands exactly on a ring edge
-        phase_lsb = 12.0 * 6 + 0.25 * q + 0.125;
-        shot($sformatf("d %0.1f", core.delay_lsb), phase_lsb);
-        phase_lsb = 12.0 * 1023 + 0.25 * q + 0.125;
-        shot($sformatf("d %0.1f", core.delay_lsb), phase_lsb);
+        // Offset by an eighth so that no sample lands on a ring edge
+        shot_at($sformatf("d %0.1f", D_LSB - 0.5 + 0.5 * k), 12.0 * 6 + 0.25 * q + 0.125);
+        shot_at($sformatf("d %0.1f", D_LSB - 0.5 + 0.5 * k), 12.0 * 1023 + 0.25 * q + 0.125);
       end
     end
 
@@ -226,16 +320,16 @@ module tdc_logic_tb;
     for (int k = 0; k < 2; k++) begin
       set_core(D_LSB - 1.75 + 3.5 * k, 4.0);
       for (int q = 0; q < 48; q++)
-        shot($sformatf("d %0.2f", core.delay_lsb), 12.0 * 6 + 0.25 * q + 0.125);
+        shot_at($sformatf("d %0.2f", D_LSB - 1.75 + 3.5 * k), 12.0 * 6 + 0.25 * q + 0.125);
     end
 
     // Case 3a: stop before start, two stops, start after stop
     $display("case 3a: extra and misplaced edges");
-    set_core(D_LSB, 4.0);
-    shot("stop before start", 40.5, 1'b1, 1'b0, 1'b0);
-    shot("two stops", 40.5, 1'b0, 1'b1, 1'b0);
-    shot("start after stop", 40.5, 1'b0, 1'b0, 1'b1);
-    shot("all three", 1234.75, 1'b1, 1'b1, 1'b1);
+    set_typical();
+    shot_at("stop before start", 40.5, 1'b1, 1'b0, 1'b0);
+    shot_at("two stops", 40.5, 1'b0, 1'b1, 1'b0);
+    shot_at("start after stop", 40.5, 1'b0, 1'b0, 1'b1);
+    shot_at("all three", 1234.75, 1'b1, 1'b1, 1'b1);
 
     // Case 3b: the ring runs on after stop
     $display("case 3b: crossings after stop");
@@ -243,7 +337,7 @@ module tdc_logic_tb;
       set_core(D_LSB, 0.5 + 4.0 * h);
       for (int p = 0; p < 50; p += 3) begin
         core.preset(2'(p), 2'(p >> 2));
-        shot($sformatf("halt %0.1f", core.halt_lsb), p + 0.5);
+        shot_at($sformatf("halt %0.1f LSB after the samplers", 0.5 + 4.0 * h), p + 0.5);
       end
     end
     for (int n = 0; n < 4; n++)
@@ -253,23 +347,23 @@ module tdc_logic_tb;
     $display("case 3c: stop at the top of the range");
     set_core(D_LSB, 8.0);
     core.preset(2'b11, 2'b11);
-    shot("wrap after stop", 12.0 * 16383 + 6.5);
+    shot_at("wrap after stop", 12.0 * 16383 + 6.5);
 
     // Case 3d: no stop, the counters overflow
     $display("case 3d: overflow without stop");
-    set_core(D_LSB, 4.0);
+    set_typical();
     core.preset(2'b11, 2'b11);
     wait_ready(1000.0);
     valids_before = valid_count;
     pulse_start();
-    wait_valid(1000, seen);
+    wait_valid(int'(16400 * period / FS_PER_PS / CLK_PERIOD_PS) + 100, seen);
     #(1.0);
     check(seen && overflow === 1'b1 && code === FULL_CODE && valid_count == valids_before + 1,
           $sformatf("overflow reported, code %h overflow %b", code, overflow));
     check(core.laps >= 16380, $sformatf("overflow after %0d laps", core.laps));
     wait_cycles(2);
     check(arm === 1'b0 && !core.run, "arm low and ring halted after overflow");
-    shot("after overflow", 100.25);
+    shot_at("after overflow", 100.25);
 
     // Case 4b: reset during a conversion
     $display("case 4b: reset during a conversion");
@@ -284,7 +378,7 @@ module tdc_logic_tb;
     rst_n = 1'b1;
     wait_ready(0.0);
     check(valid_count == valids_before && !core.run, "no valid from the cut conversion");
-    shot("after reset", 77.5);
+    shot_at("after reset", 77.5);
 
     $display("unknown output edges: %0d", unknown_outputs);
     if (unknown_outputs != 0) failed++;

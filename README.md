@@ -72,8 +72,8 @@ source column below names what is extracted.
 | power | at most 12 mW | 10.15 mW, logic not included | tt | extracted | met for the transistors |
 | phase_margin | at least 55 deg | 84.8 deg (84.8 to 96.3) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | startup | at most 5 % | 1.25 % (0.14 to 1.25) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| model_agreement | at most 3 % | not measured | | model | open, no model yet |
-| inl (stretch) | at most 1 LSB | not measured | | model | open, no model yet |
+| model_agreement | at most 3 % | not measured | | model | open, the model bench is not built yet |
+| inl (stretch) | at most 1 LSB | not measured | | model | open, the model bench is not built yet |
 | logic_bench | 0 failures | 0 | RTL | Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
 | flow_violations | 0 | not measured | | flow | open, flow not run yet |
@@ -178,6 +178,56 @@ Two longer runs stay outside CI, and their results are recorded in `doc/design_n
     make crossings     # each block's shortest bench at the crossings of the supply, temperature and passive ranges
     make sweep_stop    # the whole converter with the stop swept over one ring period in 7 ps steps, at tt and ss_hot
 
+## Real-number model
+
+`model/tdc_core_model.sv` is a SystemVerilog model of the analog core with the ports of
+`tdc_core` that the logic sees (`start`, `stop`, `arm` in, `fine[5:0]`, `s_stop[3:0]`,
+`s_live[3:0]`, `stop_out` out). It reads its timing from a parameter file, and the logic's
+directed test runs the RTL around it at `model/typical.params`. Its equations, and what it
+leaves out, are in the design notes (Real-number model).
+
+The parameter file holds one `name value` line per figure in SI units, and `#` starts a
+comment. A missing, repeated, unknown or garbled line stops the run, and so does a delay over
+1 ns or an offset over 0.1 V, which would mean a file written in ps or mV.
+
+| name | meaning |
+|---|---|
+| `delay_rise_K`, `delay_fall_K` | delay from the zero crossing of the input phase to the rising (falling) zero crossing of phase K. Position 0 is the closer (input phase 5), positions 1 to 5 the stages (input phase K-1) |
+| `slope_rise_K`, `slope_fall_K` | slope of phase K's differential voltage at its rising (positive) and falling (negative) crossings, V/s |
+| `sampler_offset_K` | input offset of fine sampler K before any calibration, V |
+| `prescaler_delay` | d, from a stage-3 crossing to the prescaler state change that it causes |
+| `start_delay` | from the start input's 50 % crossing to phase 0's first crossing |
+| `stop_delay` | from the stop input's 50 % crossing to the samplers' clock edge |
+| `halt_delay` | from the stop input's 50 % crossing to the ring's run input switching off |
+| `ring_lsb` | the transistor ring's LSB, for the model bench alone; the model does not read it |
+
+The model bench regenerates `model/typical.params` at tt. Until it does, the committed file is
+a hand-made first version, which says so in its first line.
+
+Run the model's INL sweep on a parameter file (paths relative to `model/`, or absolute):
+
+    make -s -C model sweep PARAMS=typical.params OUT=../build/model
+
+It takes about 10 s and prints these figures, and exits non-zero if any shot gives no code or
+an overflow, or any file is missing or garbled:
+
+| figure | meaning |
+|---|---|
+| `model_lsb_ps` | the model ring's period over twelve, timed over a 41 ns shot |
+| `inl_lsb` | INL of the file's circuit, as defined below |
+| `inl_mismatch_lsb` | the worst INL of ten sweeps whose fine-sampler offsets each add a normal draw of 12.45 mV sigma to the file's (seed 1) |
+
+Each sweep runs shots through `rtl/tdc_logic.sv` around the model: fine windows of two ring
+periods that start 0.1, 20 and 40.3 ns after start, stepped in quarter LSBs with every code step
+bisected to 1/256 LSB, and coarse points every 0.5 ns from 0.5 to 41 ns. `model/inl.py` fits a
+straight line by least squares to the code transition levels of the fine windows (the middle of
+the last interval below a code and the first at or above it). The INL is the largest distance
+of a transition level from that line, in LSB of the line, or, if larger, the distance by which
+a point's interval lies outside the span that the line gives its code, for any point of the
+sweep. A point that reads code 0 counts only above the line's first code. The 12.45 mV sigma is that of the 120
+sampler offsets in the fine_dnl mismatch run (20 samples at tt) of the CI run of commit
+`889daad`.
+
 ## Layout of the project
 
 | folder | content |
@@ -185,12 +235,13 @@ Two longer runs stay outside CI, and their results are recorded in `doc/design_n
 | `spice/` | one hand-written subcircuit per block |
 | `layout/` | the layout script and the benches of the drawn blocks' own configurations |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper |
+| `model/` | the real-number model of the core, its parameter files and its INL sweep |
 | `benches/` | ngspice decks, one per bench, and their post-processing scripts |
 | `tools/` | the measurement code and the sizing-table generator |
 | `doc/tables/` | gm/ID, MCML delay and mismatch tables, generated by `tools/tables.py` |
 | `doc/layout/` | pictures of the drawn blocks, generated by `layout/draw.py` |
 | `benches/crossings/` | the configurations and scripts of `make crossings` and `make sweep_stop` |
-| `tests/` | unit tests of the measurement code and tables, and the logic's directed test |
+| `tests/` | unit tests of the measurement code, tables and model, and the logic's directed test around the model |
 | `signoff/` | the sign-off configurations, the locked limits and the open list |
 
 `doc/design_review.rst` keeps the architecture review's findings and how each is covered, and
