@@ -51,6 +51,15 @@ $(LAYOUT_VENV)/bin/python:
 	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
 	$(LAYOUT_VENV)/bin/pip install -q --disable-pip-version-check gdstk matplotlib
 
+# datasheet plots under doc/datasheet from a sign-off run's spec folder
+DATASHEET_RUN ?= build/signoff/bodring/spec
+DATASHEET_LOOP ?= {spec}/replica_loop/{corner}
+
+.PHONY: datasheet
+
+datasheet: $(LAYOUT_VENV)/bin/python
+	$(LAYOUT_VENV)/bin/python doc/plots.py $(DATASHEET_RUN) --loop-runs '$(DATASHEET_LOOP)'
+
 # block benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := benches/crossings/crossings.toml
 CROSSING_BENCHES := ring ring_supply replica_loop startup prescaler mcml2cmos strongarm start_stop halt

@@ -12,10 +12,9 @@ from tools import measure  # noqa: E402
 SEARCH_FROM, SEARCH_TO, RESOLUTION = -0.05, 0.05, 0.1 / 2**6
 
 
-def main():
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+def read_run(log):
+    """Crossings, slopes, the six sampler offsets and the period of one run log of fine_dnl.sp."""
 
-    # read crossings, slopes and search brackets
     def value(name):
         return measure.read_printed(log, name)
 
@@ -26,6 +25,14 @@ def main():
         raise measure.MeasureError("an offset search decision did not finish")
     offsets = [measure.search_offset(value(f"search_low{k}"), value(f"search_high{k}"), SEARCH_FROM,
                                      SEARCH_TO, RESOLUTION) for k in range(6)]
+    return edges, slopes, offsets, period
+
+
+def main():
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+
+    # read crossings, slopes and search brackets
+    edges, slopes, offsets, period = read_run(log)
     print("sampler offsets in mV: " + " ".join(f"{offset * 1e3:+.2f}" for offset in offsets))
     print(f"period {period * 1e12:.2f} ps, LSB {period / 12 * 1e12:.3f} ps")
 

@@ -36,5 +36,10 @@ meas ac unity_hz when loop_db=0
 meas ac phase_deg find loop_deg when loop_db=0
 let pm_deg = 180 + phase_deg
 print pm_deg
+
+* gain and phase for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata loop_gain.txt loop_db loop_deg
 .endc
 .end

@@ -305,6 +305,14 @@ Loop gain of the extracted bias read as noise
    91 deg. A 100 H and 10 mF break gives a smooth curve with the same DC gain, and 85 to
    96 deg at the four corners.
 
+   The curve is smooth only near the unity-gain frequency (13 to 29 MHz). The bench's written
+   gain still jumps from point to point, by up to 39 dB, above 79 MHz at ss_cold, 100 MHz at
+   ss_hot and 188 MHz at ff_cold, and by under 8 dB above 500 MHz at tt. It also jumps at one
+   point near 1.6 MHz at ss_cold (``signoff sim`` runs of replica_loop at the four corners on
+   the tree that added the datasheet, whose margins equal those of the CI run of ``8a20c31``).
+   The margin is read between these frequencies, so the bench is kept as it is, but a jump at
+   the unity-gain frequency would misread it.
+
 Fine DNL bench stretched the ring
    The fine_dnl bench ran its whole 106 ns with a 20 ps step limit, and the ring's period came
    out 364.8 ps against 349.7 ps with 0.5 ps steps at ss_hot. The crossings now come from a

@@ -161,6 +161,64 @@ def test_dnl_needs_twelve_edges_in_order():
         measure.fine_dnl(edges, 300e-12)
 
 
+def test_bin_dnl_of_one_late_edge():
+    # edge 5 is 5 ps late, so bin 4 is 0.2 LSB wide and bin 5 as much narrow
+    edges = np.arange(12) * 25e-12
+    edges[5] += 5e-12
+    expected = np.zeros(12)
+    expected[4], expected[5] = 0.2, -0.2
+    assert measure.fine_bin_dnl(edges, 300e-12) == pytest.approx(expected, abs=1e-9)
+
+
+def test_bin_dnl_wraps_into_the_next_period():
+    # a late first edge narrows bin 0 and widens bin 11, which ends at the next period's first edge
+    edges = np.arange(12) * 25e-12
+    edges[0] += 5e-12
+    dnl = measure.fine_bin_dnl(edges, 300e-12)
+    assert dnl[0] == pytest.approx(-0.2)
+    assert dnl[11] == pytest.approx(0.2)
+    assert np.delete(dnl, [0, 11]) == pytest.approx(np.zeros(10), abs=1e-9)
+
+
+def test_bin_dnl_offset_moves_its_edge_late():
+    edges = np.arange(12) * 25e-12
+    offsets = np.zeros(12)
+    offsets[3] = 10e-3
+    slopes = np.full(12, 1e9)
+    dnl = measure.fine_bin_dnl(edges, 300e-12, offsets, slopes)
+    assert dnl[2] == pytest.approx(0.4)
+    assert dnl[3] == pytest.approx(-0.4)
+    dnl = measure.fine_bin_dnl(edges, 300e-12, offsets, -slopes)
+    assert dnl[2] == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("small, large", [(3, 8), (8, 3)])
+def test_worst_dnl_takes_the_larger_bin_in_either_order(small, large):
+    edges = np.arange(12) * 25e-12
+    edges[small] += 2.5e-12
+    edges[large] += 10e-12
+    dnl = measure.fine_bin_dnl(edges, 300e-12)
+    assert dnl[large - 1] == pytest.approx(0.4)
+    assert dnl[small - 1] == pytest.approx(0.1)
+    assert measure.fine_dnl(edges, 300e-12) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("bad", ["nan_edge", "nan_offset", "zero_period", "short"])
+def test_bin_dnl_rejects_garbled_input(bad):
+    edges = np.arange(12) * 25e-12
+    offsets, slopes, period = np.zeros(12), np.full(12, 1e9), 300e-12
+    if bad == "nan_edge":
+        edges[7] = np.nan
+    elif bad == "nan_offset":
+        offsets[2] = np.nan
+    elif bad == "zero_period":
+        period = 0.0
+    else:
+        edges = edges[:10]
+    with pytest.raises(MeasureError):
+        measure.fine_bin_dnl(edges, period, offsets, slopes)
+
+
 # sampler offset from a search
 
 SEARCH = dict(search_from=-0.05, search_to=0.05, resolution=0.5e-3)

@@ -223,8 +223,8 @@ def worst_error(codes, intervals, lsb):
 
 # fine-stage linearity
 
-def fine_dnl(crossing_times, period, offsets=None, slopes=None):
-    """Worst DNL of the twelve fine bins, in LSB.
+def fine_bin_dnl(crossing_times, period, offsets=None, slopes=None):
+    """DNL of each of the twelve fine bins in phase order, in LSB, bin k from edge k to edge k + 1.
 
     crossing_times are the twelve crossing instants of one ring period in phase order. A sampler
     offset (V) over its edge slope (V/s) moves the decision point of its bin edge.
@@ -238,11 +238,18 @@ def fine_dnl(crossing_times, period, offsets=None, slopes=None):
         if offsets.shape != edges.shape or slopes.shape != edges.shape or np.any(slopes == 0):
             raise MeasureError("offsets and slopes must give 12 nonzero values")
         edges = edges + offsets / slopes
+    if not np.all(np.isfinite(edges)) or not (math.isfinite(period) and period > 0):
+        raise MeasureError("crossings, offsets and period must be finite, the period positive")
     widths = np.diff(np.append(edges, edges[0] + period))
     if np.any(widths <= 0):
         raise MeasureError("bin edges out of order")
     lsb = period / 12
-    return float(np.max(np.abs(widths / lsb - 1)))
+    return widths / lsb - 1
+
+
+def fine_dnl(crossing_times, period, offsets=None, slopes=None):
+    """Worst DNL of the twelve fine bins, in LSB, from fine_bin_dnl."""
+    return float(np.max(np.abs(fine_bin_dnl(crossing_times, period, offsets, slopes))))
 
 
 def search_offset(low, high, search_from, search_to, resolution):
