@@ -7,8 +7,10 @@ counted in stage delays from start to stop. One LSB is the ring period over twel
 
 The ring is differential, so the rising and falling crossings of a stage are the two halves of
 one symmetric edge. Two MCML divide-by-4 prescalers count the rising and the falling crossings
-of stage 3 and feed separate ripple counters, and the logic adds the two counts. Any difference
-between the two half-cycles therefore averages out within every period. A replica-bias loop sets
+of stage 3 and feed separate ripple counters. At stop the logic takes the lap count from the
+prescaler whose crossing lies farther from the stop's fine index, so no count is read while it
+changes. A lap is a whole period, a rising and a falling half-cycle, so any difference between
+the two half-cycles averages out within every lap. A replica-bias loop sets
 the swing of every MCML stage from a resistor and a bench current, so that the stage delay
 follows neither the supply nor the temperature to first order.
 
