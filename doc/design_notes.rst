@@ -596,6 +596,74 @@ LSB measured over part of the shot
    average over the whole shot. It now uses 50 periods from the second crossing on, which
    fit in the 21 ns shot at ss_hot.
 
+Logic flow
+----------
+
+``make -C flow figures`` synthesises the logic on sg13g2_stdcell and places and routes it
+with the kit's stock ORFS platform, repairing at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) libraries together, with a 50 ps setup and hold margin. The SDC puts clk at 5 ns, each
+prescaler tick at 1.34 ns, four ring periods at the fast corner, and a divide-by-2 generated
+clock on the kit inverter after every counter register, so that every ripple bit and both carry
+registers are timed on their own clock. The ticks with their ripple clocks and clk sit in
+three asynchronous groups, and false paths state both crossings, the readout of the static
+counts and the clear released while the ring is halted. Every cell and net is derated by 5 %
+early and late. After routing the flow's own script checks antennas, extracts the wiring with
+the platform's single OpenRCX rule set, and times each corner in a session of its own, so the
+two corners differ in their library and not in their wiring. The fill goes in after detailed
+routing, as the stock flow places it, and no KLayout DRC or LVS was run on the result.
+
+The run on two cores took 108 s in ``signoff sim`` (``build/runs/flow``) and printed no
+violation, a worst slack of 0.280 ns at the slow corner and 0.118 ns at the fast one, both on
+hold into the carry synchroniser's second register, and no unconstrained endpoint. The worst
+setup slack is 0.767 ns at the slow corner, on the first ripple bit's toggle at the tick rate.
+The typical library's report_power gives 2.86 mW at a conversion's activity, with clk at
+200 MHz, the ticks at 1.34 ns, each ripple bit at its divided rate and the readout still. That
+is an estimate, and it is well above the plan's 0.5 mW for the logic.
+
+Synthesis shared the ripple clock inverter with data
+   With the counter's inversion left to Yosys, one inverter after each bit drove the next
+   bit's clock, the bit's own toggle input and the readout's logic, so the ripple clock net
+   was also a data net. Each bit now has its own sg13g2_inv_1 instance, named
+   ``g_bit[i].clock_inverter``, under SYNTHESIS, and the same inversion as an assignment in
+   simulation. The carry register takes its clock from the last of these inverters instead
+   of a falling edge of the top bit, which is the same event.
+
+Clock inverter repair crashed the tree builder
+   ORFS runs repair_clock_inverters ahead of the clock tree, which cloned each ripple clock
+   inverter next to its register and deleted the original, though each drives one register.
+   The generated clocks were then left on deleted pins, and clock_tree_synthesis stopped on
+   signal 11 in checkFanoutPreamble. The inverters are marked dont_touch before floorplan.
+
+Trees built for the ticks
+   The stock call built clock trees for each tick net, which drives one register and two data
+   inputs, and named the new nets after ``s_live[1]``. The SPEF reader could not find those
+   bracketed names, so 30 nets went unannotated, and the trees' buffers added about 0.8 mW at
+   the ring rate. The tree is now built for clk alone (``-clk_nets clk``), and the timing
+   report fails on any unannotated driver other than the tree's dummy loads.
+
+ABC mapped for a zero period
+   The platform reads ABC's clock period from the SDC's first ``-period``, which is a Tcl
+   variable here, so ABC was given 0. The configuration sets 5000 ps.
+
+Input bounds not seen by check_setup
+   A set_max_delay from the core's unclocked outputs bounded their paths in report_checks,
+   but this build's check_setup still reported the inputs without input delay and the stop
+   synchroniser's first register as unconstrained. These inputs now carry clk's input budget
+   with no hold check.
+
+Ripple power read from periods of zero
+   A generated clock's period reads 0 until the timer has run, so activities taken from it
+   were infinite and report_power gave 25 mW. Left alone, report_power does not treat the
+   inverter outputs after the counter registers as clock pins, and every ripple bit after the
+   first drew nothing. The script sets each bit's and its inverter's activity from the tick
+   period.
+
+Ticks alone leave the ripple untimed
+   Timed with the ticks as the only counter clocks, the routed logic showed 24 register clock
+   pins without a clock (22 ripple bits and both carries) and 23 unconstrained endpoints, and
+   the same worst slacks as with the ripple clocks. The flow_unconstrained row counts both
+   kinds, so such constraints fail it.
+
 Range crossings
 ---------------
 

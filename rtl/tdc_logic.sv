@@ -9,19 +9,27 @@ module ripple_counter #(
   output logic             carry
 );
 
-  logic [WIDTH-1:0] bit_clock;
+  logic [WIDTH:0] bit_clock;
+
+  assign bit_clock[0] = tick;
 
   // Clock each bit from the inverted bit below
-  assign bit_clock = {~count[WIDTH-2:0], tick};
-
   for (genvar i = 0; i < WIDTH; i++) begin : g_bit
     always_ff @(posedge bit_clock[i] or posedge clear)
       if (clear) count[i] <= 1'b0;
       else       count[i] <= ~count[i];
+
+    // Invert each bit in a kit cell of its own, where the flow defines the bit's divided clock.
+    // Synthesis would otherwise share the inverter with the bit's toggle and the readout.
+`ifdef SYNTHESIS
+    sg13g2_inv_1 clock_inverter (.A(count[i]), .Y(bit_clock[i+1]));
+`else
+    assign bit_clock[i+1] = ~count[i];
+`endif
   end
 
   // Hold a wrap of the top bit until the next clear
-  always_ff @(negedge count[WIDTH-1] or posedge clear)
+  always_ff @(posedge bit_clock[WIDTH] or posedge clear)
     if (clear) carry <= 1'b0;
     else       carry <= 1'b1;
 
