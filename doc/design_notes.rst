@@ -612,7 +612,7 @@ the platform's single OpenRCX rule set, and times each corner in a session of it
 two corners differ in their library and not in their wiring. The fill goes in after detailed
 routing, as the stock flow places it, and no KLayout DRC or LVS was run on the result.
 
-The run on two cores took 108 s in ``signoff sim`` (``build/runs/flow``) and printed no
+The ``signoff sim`` run on two cores took 114 s on commit ``bad0b51`` and printed no
 violation, a worst slack of 0.280 ns at the slow corner and 0.118 ns at the fast one, both on
 hold into the carry synchroniser's second register, and no unconstrained endpoint. The worst
 setup slack is 0.767 ns at the slow corner, on the first ripple bit's toggle at the tick rate.
