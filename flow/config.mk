@@ -17,7 +17,7 @@ export ABC_CLOCK_PERIOD_IN_PS = 5000
 # Repair at both corners
 export CORNERS = slow fast
 export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
 export CORE_UTILIZATION = 40
@@ -27,11 +27,14 @@ export PLACE_DENSITY = 0.60
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Build a tree for clk alone
+# Build a tree for the readout's gated clock alone
 # Each tick drives one counter register, and each ripple clock one register, so a tree there only
-# adds buffers that switch at the ring rate. The flow's CTS_ARGS replaces all of its own arguments.
+# adds buffers that switch at the ring rate. clk drives the clock gate and six synchroniser
+# registers, which need no tree, and a tree there was balanced against the gated one with delay
+# buffers that switched through every conversion. The builder stops at the clock gate, so the
+# gated clock is named as a root of its own. The flow's CTS_ARGS replaces all of its own arguments.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size $(CTS_CLUSTER_SIZE) \
-  -distance_between_buffers $(CTS_BUF_DISTANCE) -clk_nets clk
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -clk_nets readout_clock
 
 # Put tracks on the cells' grid, and leave decap cells out of the fill
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

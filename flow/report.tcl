@@ -45,16 +45,19 @@ if {$step eq "timing"} {
 }
 
 # Report power at a conversion's activity, an estimate
-# During a conversion clk runs and the counters count the ring, while the readout waits in its
-# armed state and the core's other outputs hold still. The ticks run at the SDC's fast-corner ring
-# rate, so the counters' share is the highest that the ring gives. Each ripple bit and its clock
-# inverter switch once a period of their divided clock. The densities are set from the periods by
-# hand, because a generated clock's period reads 0 until the timer has run. OpenSTA takes the
-# rates of clk's and the ticks' own networks from their clocks, which the lines below restate.
+# From start to stop the logic waits in ARMED. clk runs at 200 MHz into the reset and stop
+# synchronisers and the readout's clock gate, whose enable stays low, so the readout's registers
+# get no clock edge. The counters count the ring and the core's other outputs hold still. The ticks
+# and the prescalers' lower bits run at the SDC's fast-corner ring rate, the highest that the ring
+# gives. Each ripple bit and its clock inverter switch once a period of their divided clock. The
+# densities are set from the periods by hand, because a generated clock's period reads 0 until the
+# timer has run. OpenSTA takes the rates of clk's and the ticks' own networks from their clocks,
+# which the lines below restate.
 if {$step eq "power"} {
   set clock_period [get_property [get_clocks clk] period]
   set tick_period [get_property [get_clocks tick_a] period]
   set_power_activity -input -density 0
+  set_power_activity -input_ports rst_n -density 0 -duty 1
   set_power_activity -pins [get_property [get_clocks clk] sources] \
     -density [expr {2.0 / $clock_period}]
   set_power_activity -input_ports {s_live[0] s_live[2]} -density [expr {2.0 / $tick_period}]
@@ -70,8 +73,17 @@ if {$step eq "power"} {
       set_power_activity -pins [concat $register_output $inverter_output] -density $density
     }
   }
+
+  # Hold the readout's clock gate shut
+  set gate_enable [get_pins -quiet readout_gate.gate_cell/GATE]
+  if {[llength $gate_enable] != 1} {
+    error "no enable pin on the readout clock gate"
+  }
+  set_power_activity -pins $gate_enable -density 0 -duty 0
+
   report_power -digits 4 > $reports/power.rpt
   report_activity_annotation -report_annotated >> $reports/power.rpt
+  report_power -instances [get_cells *] -digits 4 > $reports/power_instances.rpt
   exit
 }
 

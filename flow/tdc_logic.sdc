@@ -51,6 +51,10 @@ set_input_delay -clock clk -min 0 [get_ports rst_n]
 set_output_delay -clock clk -max $io_delay [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
+# Cut rst_n, which is asynchronous to clk
+# It reaches only the reset synchroniser, whose second register retimes the release.
+set_false_path -from [get_ports rst_n]
+
 # Budget the core's unclocked outputs as clk inputs, with no hold check
 # fine, s_stop and the prescalers' lower bits are static when the logic samples them, and stop_out
 # enters a two-register synchroniser, so only a setup bound applies.

@@ -36,6 +36,27 @@ module ripple_counter #(
 endmodule
 
 
+module clock_gate (
+  input  logic clock,
+  input  logic enable,
+  output logic gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate_cell (.CLK(clock), .GATE(enable), .GCLK(gated));
+`else
+  logic enable_latched;
+
+  // Latch the enable while the clock is low
+  always_latch
+    if (!clock) enable_latched = enable;
+
+  assign gated = clock & enable_latched;
+`endif
+
+endmodule
+
+
 module tdc_logic #(
   parameter int D = 7
 ) (
@@ -53,6 +74,7 @@ module tdc_logic #(
 );
 
   localparam int CLEAR_CYCLES = 4;
+  localparam int RESET_STAGES = 2;
   localparam int SETTLE_CYCLES = 2;
   localparam int CROSSING_A = 9;
   localparam int CROSSING_B = 3;
@@ -66,6 +88,10 @@ module tdc_logic #(
     DECODING,
     REPORTING
   } state_t;
+
+  logic [RESET_STAGES-1:0] reset_sync;
+  logic        reset_n;
+  logic        waiting, readout_clock;
 
   state_t      state;
   logic [2:0]  wait_count;
@@ -102,9 +128,18 @@ module tdc_logic #(
     .carry(carry_b)
   );
 
-  // Synchronise stop and overflow
+  // Synchronise the release of reset
+  // rst_n comes from outside with no relation to clk. Its release is retimed so that every
+  // register leaves reset on the same clk edge, and its assertion still acts at once.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[RESET_STAGES-2:0], 1'b1};
+
+  assign reset_n = reset_sync[RESET_STAGES-1];
+
+  // Synchronise stop and overflow
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       stop_sync  <= '0;
       carry_sync <= '0;
     end else begin
@@ -194,11 +229,24 @@ module tdc_logic #(
                                  s_init[3], s_init[2], count_b_q, carry_b_q);
   assign view_used = view_b.trusted ? view_b : view_a;
 
+  // Stop the readout's clock while the converter waits
+  // In ARMED with no stop or wrap seen, every register below holds its value, so its clock is
+  // gated off for the whole conversion and only the synchronisers and the counters switch.
+  assign waiting = state == ARMED && !stop_seen && !carry_seen;
+
+  clock_gate readout_gate (
+    .clock (clk),
+    .enable(!waiting),
+    .gated (readout_clock)
+  );
+
   // Readout sequence
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  // Reset leaves wait_count part-way, so that the counters are held clear for CLEAR_CYCLES
+  // after rst_n rises, the synchroniser's cycles included.
+  always_ff @(posedge readout_clock or negedge reset_n)
+    if (!reset_n) begin
       state        <= CLEARING;
-      wait_count   <= '0;
+      wait_count   <= 3'(CLEAR_CYCLES - RESET_STAGES);
       clear        <= 1'b1;
       arm          <= 1'b0;
       ready        <= 1'b0;
@@ -232,14 +280,14 @@ module tdc_logic #(
         end
 
         RELEASING: begin
-          arm   <= 1'b1;
-          ready <= 1'b1;
-          state <= ARMED;
+          arm        <= 1'b1;
+          ready      <= 1'b1;
+          wait_count <= '0;
+          state      <= ARMED;
         end
 
         // Wait for a stop or a counter wrap
         ARMED: begin
-          wait_count <= '0;
           if (stop_seen) begin
             state <= SETTLING;
           end else if (carry_seen) begin

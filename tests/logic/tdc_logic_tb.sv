@@ -71,6 +71,10 @@ module tdc_logic_tb;
                $realtime / 1000.0, arm, ready, valid, overflow, code);
     end
 
+  // Count the edges of the gated readout clock
+  int readout_edges = 0;
+  always @(posedge dut.readout_clock) readout_edges++;
+
   // Watch the handshake on every rising edge
   logic valid_before = 1'b0;
   always @(posedge clk) begin
@@ -261,11 +265,20 @@ module tdc_logic_tb;
     core.preset(2'b11, 2'b11);
     wait_ready(1000.0);
     valids_before = valid_count;
-    pulse_start();
-    wait_valid(1000, seen);
-    #(1.0);
-    check(seen && overflow === 1'b1 && code === FULL_CODE && valid_count == valids_before + 1,
-          $sformatf("overflow reported, code %h overflow %b", code, overflow));
+    begin
+      int      edges_before;
+      realtime started;
+      edges_before = readout_edges;
+      started = $realtime;
+      pulse_start();
+      wait_valid(1000, seen);
+      #(1.0);
+      check(seen && overflow === 1'b1 && code === FULL_CODE && valid_count == valids_before + 1,
+            $sformatf("overflow reported, code %h overflow %b", code, overflow));
+      check(readout_edges - edges_before <= 2,
+            $sformatf("readout clock still while armed: %0d edges in %0d clk cycles",
+                      readout_edges - edges_before, int'(($realtime - started) / CLK_PERIOD_PS)));
+    end
     check(core.laps >= 16380, $sformatf("overflow after %0d laps", core.laps));
     wait_cycles(2);
     check(arm === 1'b0 && !core.run, "arm low and ring halted after overflow");
@@ -285,6 +298,23 @@ module tdc_logic_tb;
     wait_ready(0.0);
     check(valid_count == valids_before && !core.run, "no valid from the cut conversion");
     shot("after reset", 77.5);
+
+    // Case 4c: arm comes five clk edges after a reset released between edges
+    $display("case 4c: arm after reset");
+    rst_n = 1'b0;
+    wait_cycles(2);
+    #(CLK_PERIOD_PS / 4);
+    rst_n = 1'b1;
+    begin
+      int edges;
+      edges = 0;
+      while (arm !== 1'b1 && edges < 20) begin
+        @(posedge clk);
+        #(1.0);
+        edges++;
+      end
+      check(edges == 5, $sformatf("arm rises %0d clk edges after reset", edges));
+    end
 
     $display("unknown output edges: %0d", unknown_outputs);
     if (unknown_outputs != 0) failed++;
