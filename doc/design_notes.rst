@@ -601,24 +601,49 @@ Logic flow
 
 ``make -C flow figures`` synthesises the logic on sg13g2_stdcell and places and routes it
 with the kit's stock ORFS platform, repairing at the slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) libraries together, with a 50 ps setup and hold margin. The SDC puts clk at 5 ns, each
-prescaler tick at 1.34 ns, four ring periods at the fast corner, and a divide-by-2 generated
-clock on the kit inverter after every counter register, so that every ripple bit and both carry
-registers are timed on their own clock. The ticks with their ripple clocks and clk sit in
-three asynchronous groups, and false paths state both crossings, the readout of the static
-counts and the clear released while the ring is halted. Every cell and net is derated by 5 %
-early and late. After routing the flow's own script checks antennas, extracts the wiring with
-the platform's single OpenRCX rule set, and times each corner in a session of its own, so the
-two corners differ in their library and not in their wiring. The fill goes in after detailed
-routing, as the stock flow places it, and no KLayout DRC or LVS was run on the result.
+-40 C) libraries together, with a 50 ps setup and a 0.1 ns hold margin. The SDC puts clk at
+5 ns, each prescaler tick at 1.34 ns, four ring periods at the fast corner, and a divide-by-2
+generated clock on the kit inverter after every counter register, so that every ripple bit and
+both carry registers are timed on their own clock. The ticks with their ripple clocks and clk
+sit in three asynchronous groups, and false paths state both crossings, the readout of the
+static counts, the clear released while the ring is halted and rst_n. Every cell and net is
+derated by 5 % early and late. After routing the flow's own script checks antennas, extracts
+the wiring with the platform's single OpenRCX rule set, and times each corner in a session of
+its own, so the two corners differ in their library and not in their wiring. The fill goes in
+after detailed routing, as the stock flow places it, and no KLayout DRC or LVS was run on the
+result.
 
-The ``signoff sim`` run on two cores took 114 s on commit ``bad0b51`` and printed no
-violation, a worst slack of 0.280 ns at the slow corner and 0.118 ns at the fast one, both on
-hold into the carry synchroniser's second register, and no unconstrained endpoint. The worst
-setup slack is 0.767 ns at the slow corner, on the first ripple bit's toggle at the tick rate.
-The typical library's report_power gives 2.86 mW at a conversion's activity, with clk at
-200 MHz, the ticks at 1.34 ns, each ripple bit at its divided rate and the readout still. That
-is an estimate, and it is well above the plan's 0.5 mW for the logic.
+rst_n is asynchronous to clk, so its release is retimed by two registers on clk, which every
+other clk register takes as its reset. The assertion still acts at once. A release inside a
+register's recovery window would otherwise let some registers leave reset a cycle after the
+others. Reset leaves the clear count two cycles on, so the counters are still held clear for
+four cycles after rst_n rises and arm comes five clk edges after it, as before (case 4c of the
+logic test).
+
+The readout's registers take clk through the kit's clock gate (sg13g2_lgcp_1), whose enable is
+low while the logic is in ARMED and has seen neither a stop nor a counter wrap. In that state
+every one of these registers holds its value, so the gate changes no cycle of the logic, and
+case 3d of the logic test counts two gated edges in 711 cycles of waiting. During a conversion
+only the counters, the two-register reset, stop and wrap synchronisers and the gate switch.
+The clock tree is built for the gated clock alone, and clk reaches the gate and the six
+synchroniser registers without buffers.
+
+The power report is an estimate from the typical library (1.2 V, 25 C) with the routed
+wiring, at the activity of a conversion: the logic waits in ARMED, clk toggles at 200 MHz,
+the gate's enable is held low, the ticks and the prescalers' lower bits toggle at the fast
+corner's rate of 1.34 ns per period, each ripple bit at its divided rate, and every other input
+is still. Its figure is not simulated, and the tick rate is the highest that the ring gives, so
+it is above the typical corner's. The first two bits of both counters draw 0.18 mW of it.
+
+The ``signoff sim`` run of the flow bench on two cores took 150 s on commit ``7b18c19``
+(``build/runs/flow``) and printed no violation, a worst slack of 0.294 ns at the slow corner
+(hold, into the reset synchroniser's second register) and 0.124 ns at the fast one (hold, into
+the stop synchroniser's second register), and no unconstrained endpoint. The worst setup slack
+is 0.785 ns at the slow corner, on the first ripple bit's toggle at the tick rate. The logic's
+power is 0.369 mW (power_logic), and with the shots bench's 10.15 mW for the transistors the
+converter draws 10.52 mW while converting, against the specification's 12 mW (the goal
+converter_power_mw). The sequential cells draw 0.309 mW of the logic's figure, the clock
+network 0.017 mW and the other cells 0.043 mW.
 
 Synthesis shared the ripple clock inverter with data
    With the counter's inversion left to Yosys, one inverter after each bit drove the next
@@ -663,6 +688,29 @@ Ticks alone leave the ripple untimed
    pins without a clock (22 ripple bits and both carries) and 23 unconstrained endpoints, and
    the same worst slacks as with the ripple clocks. The flow_unconstrained row counts both
    kinds, so such constraints fail it.
+
+Logic power over the specification
+   The first routed logic drew 2.86 mW at a conversion's activity, and with the transistors'
+   10.15 mW the converter drew 13.0 mW against 12 mW. Every readout register took clk at
+   200 MHz (1.44 mW in the sequential cells, counters included, and 0.73 mW in the clock
+   tree), and the estimate carried the counters' rates through the readout's load
+   multiplexers and registers into the decoder (0.69 mW in the other cells). The readout's
+   registers are now on the gated clock.
+
+Clock tree balanced with delay buffers
+   With the gate in place and the tree built for clk, the builder stopped at the gate, so the
+   gate drove the 96 gated registers with 1.7 ns of delay, and it balanced the six
+   synchroniser registers against that with 22 delay buffers, which switched on clk through
+   every conversion (0.87 mW in all). With the gated clock also named as a root and no delay
+   buffers asked for, six remained and the logic drew 0.59 mW. The tree is now built for the
+   gated clock alone (0.37 mW).
+
+Thin removal slack into the gated registers
+   Without the tree on clk the gated registers see their clock about 0.3 ns after the
+   synchronisers, and the reset synchroniser's release met removal at the gated registers by
+   46 ps at the fast corner after routing, under the 50 ps repair margin. The hold margin is
+   now 0.1 ns, which the repair met with three hold buffers, and the logic's power did not
+   change.
 
 Range crossings
 ---------------

@@ -70,6 +70,7 @@ source column below names what is extracted.
 | full_scale | at least 40 ns | 40.93 ns, no overflow | ff_cold | extracted | met |
 | dnl | at most 0.5 LSB | 0.23 LSB, 20 mismatch samples | tt | extracted | met |
 | power | at most 12 mW | 10.15 mW, logic not included | tt | extracted | met for the transistors |
+| power with the logic (goal converter_power_mw) | at most 12 mW | 10.52 mW, 10.15 mW and power_logic's 0.369 mW | tt | extracted and flow | met, logic estimated |
 | phase_margin | at least 55 deg | 84.8 deg (84.8 to 96.3) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | startup | at most 5 % | 1.25 % (0.14 to 1.25) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | model_agreement | at most 3 % | not measured | | model | open, no model yet |
@@ -77,8 +78,8 @@ source column below names what is extracted.
 | logic_bench | 0 failures | 0 | RTL | Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
 | flow_violations | 0 | 0, sim | slow and fast libraries | flow | met |
-| flow_slack_slow | at least 0 ns | 0.280 ns, hold, sim | slow library, 5 % derate | flow | met |
-| flow_slack_fast | at least 0 ns | 0.118 ns, hold, sim | fast library, 5 % derate | flow | met |
+| flow_slack_slow | at least 0 ns | 0.294 ns, hold, sim | slow library, 5 % derate | flow | met |
+| flow_slack_fast | at least 0 ns | 0.124 ns, hold, sim | fast library, 5 % derate | flow | met |
 | tail_margin | at least 0 V | 4.1 mV at ss_hot (4.1 mV to 0.32 V) | tt, ss_cold, ss_hot, ff_cold | extracted | met, thin at ss_hot |
 | lsb_mismatch | at most 35 ps | 34.02 ps (32.31 to 34.02), 10 mismatch samples | ss_hot | extracted | met |
 | dnl_ss_hot | at most 0.5 LSB | 0.19 LSB (0.11 to 0.19), 10 mismatch samples | ss_hot | extracted | met |
@@ -87,6 +88,7 @@ source column below names what is extracted.
 | period_drift | at most 0.03 % | 0.0069 % at ff_cold (0.0051 to 0.0069) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | period_start_states | at least 2 | 2 | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | flow_unconstrained | 0 | 0, sim | slow and fast libraries | flow | met |
+| power_logic | at most 0.5 mW | 0.369 mW, sim, an estimate at a conversion's activity | typical library | flow | met |
 | prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | prescaler_delay | 5.5 to 8.5 LSB | 6.62 to 6.87 LSB | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | converter_duty_low, _high | 40 to 60 % | 52.5 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
@@ -108,15 +110,18 @@ the schematic ring with the same phase runs in the earlier ring fixture (`signof
 ff_cold). The ring bench now probes the ring's tails by their extracted names, so it runs on
 the extracted ring only.
 
-The flow rows come from a `signoff sim` run of the flow bench on commit `bad0b51`, which
+The flow rows come from a `signoff sim` run of the flow bench on commit `7b18c19`, which
 synthesises the logic, places and routes it with the kit's stock ORFS platform and times it
 after routing at each library corner with a 5 % derate (the Logic flow section of the design
-notes). The same run estimates the logic's power at 2.86 mW from the typical
-library at a conversion's activity, which the power row does not hold.
+notes). The same run estimates the logic's power from the typical library at a conversion's
+activity (clk at 200 MHz, the readout's clock gated off, the ticks at the fast corner's ring
+rate). That estimate is the power_logic row, and a goal adds it to the power row's figure
+against the specification's 12 mW.
 
 The converter's offset (the 1 ns shot's code less 1 ns over the LSB) is -1.4 to -3.2 LSB over
 the four corners in the span bench. The power row covers the analog core and its bias current.
-The logic runs as RTL in the cosimulation, so its share is not in the figure. `signoff/pending`
+The logic runs as RTL in the cosimulation, so its share is not in that figure but in
+power_logic. `signoff/pending`
 lists every open row with its reason, and also the parts that are not built yet.
 
 ## Ports
@@ -127,7 +132,7 @@ lists every open row with its reason, and also the parts that are not built yet.
 | `ibias` | input | 50 uA bias current into the pin |
 | `start`, `stop` | input | CMOS edges; the first rising stop after a rising start ends the shot |
 | `clk` | input | 200 MHz readout clock |
-| `rst_n` | input | asynchronous reset, active low; must stay low until 2 us after the supply and `ibias` are stable |
+| `rst_n` | input | asynchronous reset, active low, released on clk through two registers; must stay low until 2 us after the supply and `ibias` are stable |
 | `arm`, `ready` | output | high while the converter waits for a start |
 | `code[17:0]` | output | stage delays from start to stop, held until the next `valid` |
 | `valid` | output | high for one `clk` cycle when `code` is new |
@@ -181,7 +186,7 @@ the target makes a virtual environment under `build/venv` from `$PYTHON_EXE` wit
 packages.
 
 Put the logic through the kit's OpenROAD flow and print its figures, which the flow bench
-runs in CI (about two minutes on two cores, products under `build/flow`):
+runs in CI (about two and a half minutes on two cores, products under `build/flow`):
 
     make -C flow figures
 
@@ -221,7 +226,7 @@ ci_budget stays open. signoff starts the benches of the specification's rows fir
 drift bench, whose row is the project's, starts after about 12 minutes and sets the end of
 the run. Stage 3 adds the model bench at four corners (at most 3 minutes each), its fault's
 reruns at every corner and the flow, about 40 run-minutes by estimate. The flow bench took
-114 s of wall time on two cores in its `signoff sim` run on commit `bad0b51`.
+150 s of wall time on two cores in its `signoff sim` run on commit `7b18c19`.
 
 | bench | runs | minutes |
 |---|---|---|
