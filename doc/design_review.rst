@@ -237,7 +237,10 @@ except where a status names another run.
      - serious
      - fine_dnl searches the sampler offsets, close_stop starts from the operating point,
        the period bench is split in two, the whole-converter decks use KLU, the ring benches
-       run a 1 ps limit, and the whole-converter decks take long idle steps.
+       run a 1 ps limit, and the whole-converter decks take long idle steps (300 ps in the
+       code benches, 30 ps in period and drift), the prescaler counts at 2 ps and the
+       sampler offset search takes six steps.
      - ``tools/bench_times.py`` on the clean-clone run.
-     - open: 48 minutes and 340 run-minutes on commit ``56e4485``, longest run 25.7 minutes
-       (ci_budget in the open list)
+     - open: 42.7 minutes and 302 run-minutes on commit ``889daad``, and 46.5 minutes and
+       331 run-minutes on ``8a20c31`` (period and drift back at 30 ps) with other jobs on the
+       machine, longest run 28.6 minutes (ci_budget in the open list)
