@@ -680,15 +680,18 @@ def replica_cell(sizes):
 
 # ring
 
-def ring_cell(stage, closer, stage_ports, closer_ports):
+def ring_cell(stage, closer, stage_ports, closer_ports, name="ring", routes_only=False):
     """Closer and stages 1 and 2 left to right on top, stages 3 to 5 right to left below, every phase routed alike.
 
     Each phase leaves one cell's output edge and enters the next one's input edge. Along a row it jogs
     once; between the rows it runs around the outer end of the ring. The gap between the columns is set so
     that both kinds of route have the same length, and the inner wire of a route between the rows, which
     is shorter, gets a stub for the length it lacks.
+
+    With routes_only, each cell is replaced by its rails alone, so the ring's routing can be extracted
+    without the cells' own tracks.
     """
-    cell = gdstk.Cell("ring")
+    cell = gdstk.Cell(name)
     ports = stage_ports
     if any(closer_ports[key] != stage_ports[key] for key in ("in_p", "in_n", "out_p", "out_n", "width", "vss", "vbn")):
         raise SystemExit("the closer's pair, tail and rails must line up with a stage's")
@@ -702,11 +705,21 @@ def ring_cell(stage, closer, stage_ports, closer_ports):
     y_top, y_bottom = pitch_y, 0.0
     columns = [snap(margin + k * (width + gap)) for k in range(3)]
     right = snap(columns[2] + width + margin)
-    cell.add(gdstk.Reference(closer, (columns[0], y_top)))
-    for k in (1, 2):
-        cell.add(gdstk.Reference(stage, (columns[k], y_top)))
-    for k in range(3):
-        cell.add(gdstk.Reference(stage, (columns[k] + width, y_bottom), rotation=math.pi, x_reflection=True))
+    levels = {"vss": 1, "vdd": 1, "vbn": 1, "vbp": 2}
+    thickness = {"vss": 0.8, "vdd": 0.9, "vbn": 0.16, "vbp": 0.2}
+    if routes_only:
+        # the cells' own rails, which run their whole width
+        for x, y_row, cell_ports in [(columns[0], y_top, closer_ports)] + [(columns[k], y_top, ports) for k in (1, 2)] + \
+                [(columns[k], y_bottom, ports) for k in range(3)]:
+            for net, level in levels.items():
+                y = y_row + cell_ports[net]
+                rect(cell, METAL[level], x, y - thickness[net] / 2, x + width, y + thickness[net] / 2)
+    else:
+        cell.add(gdstk.Reference(closer, (columns[0], y_top)))
+        for k in (1, 2):
+            cell.add(gdstk.Reference(stage, (columns[k], y_top)))
+        for k in range(3):
+            cell.add(gdstk.Reference(stage, (columns[k] + width, y_bottom), rotation=math.pi, x_reflection=True))
     lengths = {}
 
     # phases along the rows
@@ -739,8 +752,6 @@ def ring_cell(stage, closer, stage_ports, closer_ports):
     # supply and bias lines along each row, out to straps at both ends
     x_straps = {"vss": 1.0, "vdd": 2.6, "vbn": 4.0, "vbp": 5.2}
     widths = {"vss": 1.0, "vdd": 1.0, "vbn": 0.5, "vbp": 0.5}
-    levels = {"vss": 1, "vdd": 1, "vbn": 1, "vbp": 2}
-    thickness = {"vss": 0.8, "vdd": 0.9, "vbn": 0.16, "vbp": 0.2}
     for net, x_strap in x_straps.items():
         for x in (x_strap, right - x_strap):
             rect(cell, METAL[4], x - widths[net] / 2, y_bottom, x + widths[net] / 2, y_top + closer_ports["height"])
@@ -768,8 +779,9 @@ def ring_cell(stage, closer, stage_ports, closer_ports):
         label(cell, 4, net, x_strap, y_bottom + 1.0)
 
     # run inputs at the top edge of the closer
-    for net in ("run", "runb"):
-        label(cell, 3, net, columns[0] + closer_ports[net], y_top + closer_ports["height"] - 0.1)
+    if not routes_only:
+        for net in ("run", "runb"):
+            label(cell, 3, net, columns[0] + closer_ports[net], y_top + closer_ports["height"] - 0.1)
     return cell, lengths
 
 
@@ -821,11 +833,12 @@ def main():
     stage, stage_ports = mcml_cell("mcml_stage", STAGE, closer=False, width=width)
     closer, closer_ports = mcml_cell("mcml_closer", CLOSER, closer=True, width=width)
     ring, lengths = ring_cell(stage, closer, stage_ports, closer_ports)
+    routes, _ = ring_cell(stage, closer, stage_ports, closer_ports, name="ring_routes", routes_only=True)
     replica = replica_cell(REPLICA)
     for name, length in sorted(lengths.items()):
         print(f"  route {name}: {length:.2f} um")
 
-    for top in (stage, closer, ring, replica):
+    for top in (stage, closer, ring, routes, replica):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         library.write_gds(str(out / f"{top.name}.gds"))

@@ -84,6 +84,55 @@ def crossings(time, signal, level=0.0, edge="rise"):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def crossing_slopes(time, signal, level=0.0, edge="rise"):
+    """Slope of signal at each crossing that crossings finds, from the two samples around it."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal differ in length or are too short")
+    if edge == "rise":
+        index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    elif edge == "fall":
+        index = np.nonzero((signal[:-1] > 0) & (signal[1:] <= 0))[0]
+    else:
+        raise MeasureError(f"unknown edge {edge}")
+    return (signal[index + 1] - signal[index]) / (time[index + 1] - time[index])
+
+
+def causal_delays(causes, effects, limit):
+    """Delay of each effect from the last cause before it; an effect with none within limit fails."""
+    causes = np.sort(np.asarray(causes, dtype=float))
+    effects = np.asarray(effects, dtype=float)
+    if causes.size == 0 or effects.size == 0:
+        raise MeasureError("no causes or no effects")
+    if not limit > 0:
+        raise MeasureError("limit must be positive")
+    index = np.searchsorted(causes, effects, side="left") - 1
+    if np.any(index < 0):
+        raise MeasureError(f"an effect at {effects[index < 0][0]:.4e} s comes before every cause")
+    delays = effects - causes[index]
+    if np.any(delays >= limit):
+        raise MeasureError(f"an effect comes {delays.max():.4e} s after its cause, over the {limit:.3e} s limit")
+    return delays
+
+
+def first_effects(causes, effects, limit):
+    """Delay from each cause to the first effect after it; a cause with none within limit fails."""
+    causes = np.asarray(causes, dtype=float)
+    effects = np.sort(np.asarray(effects, dtype=float))
+    if causes.size == 0:
+        raise MeasureError("no causes")
+    if not limit > 0:
+        raise MeasureError("limit must be positive")
+    index = np.searchsorted(effects, causes, side="right")
+    if np.any(index >= effects.size):
+        raise MeasureError(f"the cause at {causes[index >= effects.size][0]:.4e} s has no effect after it")
+    delays = effects[index] - causes
+    if np.any(delays >= limit):
+        raise MeasureError(f"a cause has its first effect {delays.max():.4e} s later, over the {limit:.3e} s limit")
+    return delays
+
+
 def mean_period(times, skip=0):
     """Mean spacing of successive crossing times after the first skip of them."""
     times = np.asarray(times, dtype=float)[skip:]
