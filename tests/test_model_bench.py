@@ -90,7 +90,7 @@ def test_ring_lsb_from_rises():
     rises = 0.3e-9 + 360e-12 * np.arange(14)
     assert bench.ring_lsb(rises) == pytest.approx(30e-12)
     with pytest.raises(MeasureError):
-        bench.ring_lsb(rises[:12])
+        bench.ring_lsb(rises[:bench.RING_LAST_RISE - 1])
 
 
 # agreement
@@ -217,3 +217,24 @@ def test_ngspice_problems_found_and_figures_passed():
         assert bench.NGSPICE_PROBLEMS.search(f"start\n{line}\n")
     for line in ("error_lsb = 0.3", "Note: trtol 7", "lsb_error_pct = 1.2"):
         assert not bench.NGSPICE_PROBLEMS.search(f"start\n{line}\n")
+
+
+def test_ring_delays_by_position():
+    period, start = 360e-12, 1e-9
+    steps = [34e-12, 30e-12, 29e-12, 29e-12, 29e-12, 29e-12]
+    rises, falls, at = {}, {}, start
+    # phase 0 falls after phase 5 rises, and so on round the ring for four periods
+    times = {k: {"rise": [], "fall": []} for k in range(6)}
+    edge = "rise"
+    for turn in range(8):
+        for k in range(6):
+            at += steps[k]
+            out = edge if k else ("fall" if edge == "rise" else "rise")
+            times[k][out].append(at)
+            edge = out
+    phases = {k: {e: np.array(v) for e, v in times[k].items()} for k in range(6)}
+    delays = bench.ring_delays(phases, start + period, start + 3 * period, period)
+    assert delays["delay_rise_0"] == pytest.approx(34e-12)
+    assert delays["delay_fall_0"] == pytest.approx(34e-12)
+    assert delays["delay_fall_1"] == pytest.approx(30e-12)
+    assert delays["delay_rise_5"] == pytest.approx(29e-12)
