@@ -6,7 +6,9 @@ against the specification. A second reading of the same plan added cases 12 and 
 keeps each failing case, its severity, the fix taken and the test or run that covers it. A
 status of *open* means the covering run exists but does not yet pass at every corner, and
 *not run* means the part it needs is a later stage's. A review of the landed first stage added
-cases 14 to 21, and a review of the landed second stage cases 26 to 29. The statuses and
+cases 14 to 21, a review of the landed second stage cases 26 to 29, and the plan of the
+third stage cases 22 to 25 and 30 to 32, whose statuses come from the clean-clone run of
+commit ``6a08e67``. The statuses and
 their figures come from the clean-clone ``.ci/run`` of commit ``559f131`` on 2026-12-22,
 except where a status names another run.
 
@@ -244,3 +246,65 @@ except where a status names another run.
      - open: 42.7 minutes and 302 run-minutes on commit ``889daad``, and 46.5 minutes and
        331 run-minutes on ``8a20c31`` (period and drift back at 30 ps) with other jobs on the
        machine, longest run 28.6 minutes (ci_budget in the open list)
+   * - 22
+     - The ring bench and the span bench read the LSB of the same ring in different loading
+       and step control (30.19 against 29.95 ps at tt on the extracted ring, 29.86 ps
+       converged).
+     - serious
+     - The model bench simulates the ring bench's fixture, the converter's core, in the same
+       command and at the same 1 ps step limit as its block fixtures.
+     - model bench at the four corners.
+     - met: the ring in the model bench reads 29.844 ps at tt, the ring bench's 29.843 ps
+   * - 23
+     - Stage delays taken from the drawn ring itself would make model_agreement zero by
+       identity, and its fault could never be caught.
+     - serious
+     - The stage and closer delays come from fixtures of the drawn stage and closer alone,
+       each driven by stages and loaded as in the core, and the route between cells from a
+       route-only cell extracted on its own.
+     - model bench; planted fault kick_capacitor_size (a slip in the core that the fixtures
+       do not hold).
+     - open: 0.02 to 0.42 % over the corners; the fault crashes the bench at ss_cold
+       (fault_model_circuit in the open list)
+   * - 24
+     - The logic's 98 registers on ``clk`` draw about 0.9 mW, not the planned 0.5 mW, and no
+       single bench adds it to the transistor power.
+     - serious
+     - The readout registers take a gated clock while the converter waits for a stop. A goal
+       adds the flow's logic power to the power row's figure.
+     - flow bench (power report at a conversion's activity, an estimate); goal
+       converter_power_mw.
+     - met: 0.369 mW of logic, 10.52 mW in all
+   * - 25
+     - The ripple counters' first flip-flop runs at up to a quarter of the ring rate (about
+       0.9 GHz at ff_cold) but exists only as RTL in the whole-converter runs.
+     - serious
+     - The first flop of each counter becomes the kit's flop at transistor level in the
+       whole-converter decks.
+     - span and full_scale at ff_cold.
+     - open: not yet in the landed decks (ripple_flop_transistors in the open list)
+   * - 30
+     - Fixtures without the core's 5 fF phase runs make a model 6.9 % short of the ring at
+       ss_hot.
+     - serious
+     - Every phase net of the fixtures carries the core's phase load cell, the run, the tap
+       buffer and the sampler.
+     - model bench at the four corners.
+     - met: 0.02 % at ss_hot
+   * - 31
+     - A route read from the ring's own extraction copies the ring's slips into the fixtures
+       and counts the cells' output tracks twice (about 7 fF, some 17 % of LSB).
+     - serious
+     - The route between two cells is a cell of its own (ring_routes), drawn by the layout
+       script and extracted alone.
+     - model bench; planted fault kick_capacitor_size.
+     - met
+   * - 32
+     - A clock declared at each counter's tick leaves the 22 ripple bits and both carry flops
+       unconstrained in OpenSTA, so the slack rows would pass on untimed logic.
+     - serious
+     - A generated divide-by-2 clock on a kept kit inverter after every ripple bit, the
+       ripple clocks and ``clk`` in asynchronous groups, and a project row that holds the
+       count of unconstrained endpoints at 0.
+     - flow bench (flow_unconstrained).
+     - met: 0 unconstrained endpoints

@@ -75,8 +75,8 @@ source column below names what is extracted.
 | power with the logic (goal converter_power_mw) | at most 12 mW | 10.52 mW, 10.15 mW and power_logic's 0.369 mW | tt | extracted and flow | met, logic estimated |
 | phase_margin | at least 55 deg | 84.8 deg (84.8 to 96.3) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | startup | at most 5 % | 1.25 % (0.14 to 1.25) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| model_agreement | at most 3 % | not measured | | model | open, the model bench is not built yet |
-| inl (stretch) | at most 1 LSB | not measured | | model | open, the model bench is not built yet |
+| model_agreement | at most 3 % | 0.42 % at ff_cold (0.02 to 0.42), CI of `6a08e67` | tt, ss_cold, ss_hot, ff_cold | model against the extracted ring | met |
+| inl (stretch) | at most 1 LSB | 0.064 LSB at ff_cold (0.052 to 0.064), CI of `6a08e67` | tt, ss_cold, ss_hot, ff_cold | model | met |
 | logic_bench | 0 failures | 0 | RTL | Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
 | flow_violations | 0 | 0, sim | slow and fast libraries | flow | met |
