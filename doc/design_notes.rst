@@ -294,6 +294,15 @@ CI run time
    the machine. Its benches whose decks had not changed ran 20 to 45 % longer than in the run
    of ``889daad``.
 
+Kick-capacitor fault ended the model bench at ss_cold
+   The planted fault that draws the core's kick capacitor 14.5 um square moved
+   lsb_error_pct to 6.07 % at tt, but in the clean-clone run of commit ``6a08e67`` the
+   faulted ring at ss_cold gave 8 rising crossings in the model bench's window, fewer than
+   the 9 it needs, so the bench exited and signoff counted no catch. The cause is the bench's
+   fixed ring window, too short for a ring slowed that far. The fix, a window that reads the
+   faulted ring at every corner, is not made yet, so the fault entry is out of the
+   configuration and fault_model_circuit is in the open list.
+
 Replica error at ss_hot
    With a 4 um PMOS mirror the replica OTA's diode took 0.76 V at ss_hot, which left the
    input pair 0.13 to 0.17 V of Vds, at the edge of triode. The loop gain fell to 10 dB and

@@ -68,8 +68,8 @@ def read_printed(path, name):
 
 # waveforms
 
-def crossings(time, signal, level=0.0, edge="rise"):
-    """Interpolated times where signal crosses level on the given edge."""
+def _crossing_samples(time, signal, level, edge):
+    """Arrays and the index of the sample before each crossing of level on the given edge."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float) - level
     if time.shape != signal.shape or time.size < 2:
@@ -80,22 +80,19 @@ def crossings(time, signal, level=0.0, edge="rise"):
         index = np.nonzero((signal[:-1] > 0) & (signal[1:] <= 0))[0]
     else:
         raise MeasureError(f"unknown edge {edge}")
+    return time, signal, index
+
+
+def crossings(time, signal, level=0.0, edge="rise"):
+    """Interpolated times where signal crosses level on the given edge."""
+    time, signal, index = _crossing_samples(time, signal, level, edge)
     fraction = -signal[index] / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def crossing_slopes(time, signal, level=0.0, edge="rise"):
     """Slope of signal at each crossing that crossings finds, from the two samples around it."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float) - level
-    if time.shape != signal.shape or time.size < 2:
-        raise MeasureError("time and signal differ in length or are too short")
-    if edge == "rise":
-        index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    elif edge == "fall":
-        index = np.nonzero((signal[:-1] > 0) & (signal[1:] <= 0))[0]
-    else:
-        raise MeasureError(f"unknown edge {edge}")
+    time, signal, index = _crossing_samples(time, signal, level, edge)
     return (signal[index + 1] - signal[index]) / (time[index + 1] - time[index])
 
 
