@@ -476,8 +476,7 @@ Stop window too short for a stop with start
    The first window, three small inverters, closed about 40 ps after launch rose when stop and
    start came together, and the latch node only reached 0.57 V at tt (start_stop bench). The
    window's middle inverter is now 0.4 um long, and the latch node drives only its own inverter,
-   the sampler clock taper hanging on that inverter. A stop edge up to about 0.1 ns before
-   start at tt is therefore also taken, and its shot reads code 0.
+   the sampler clock taper hanging on that inverter.
 
 Halt retimed in MCML latches
    A master and slave MCML latch on the stage-3 clock drivers, with the converter behind them,
@@ -952,8 +951,8 @@ The model leaves out these effects:
   after the stop latch sets, while the circuit's delay varies by up to one period with the
   stop's phase, so the model's crossings after stop are not the circuit's. The halt bench
   covers those.
-* The stop window before start. The circuit takes a stop up to about 0.1 ns before start, and
-  the model ignores it.
+* A stop edge shortly before start, which the circuit can take, while the model ignores every
+  stop before start.
 * The delay from launch to the sampler clock (see the note below).
 * Sampler metastability, the s_stop samplers' offsets, the converters' delay to s_live and the
   shape of a runt.

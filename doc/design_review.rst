@@ -8,7 +8,8 @@ status of *open* means the covering run exists but does not yet pass at every co
 *not run* means the part it needs is a later stage's. A review of the landed first stage added
 cases 14 to 21, a review of the landed second stage cases 26 to 29, and the plan of the
 third stage cases 22 to 25 and 30 to 32, whose statuses come from the clean-clone run of
-commit ``6a08e67``. The statuses and
+commit ``6a08e67``. Runs of the landed converter at further conditions added cases 35 to 37.
+The statuses and
 their figures come from the clean-clone ``.ci/run`` of commit ``559f131`` on 2026-12-22,
 except where a status names another run.
 
@@ -308,3 +309,10 @@ except where a status names another run.
        count of unconstrained endpoints at 0.
      - flow bench (flow_unconstrained).
      - met: 0 unconstrained endpoints
+   * - 35
+     - A stop edge within 0.1 ns before start is ignored, so the shot overflows (tt), or
+       read high (ss_hot).
+     - minor
+     - None. The documents require stop edges after start.
+     - Stops before start at tt and ss_hot, outside CI.
+     - documented

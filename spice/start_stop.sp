@@ -33,7 +33,9 @@ XMlin launch launchb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * stop window, open for about 0.2 ns after the stop edge at tt
 * Only a stop edge that meets launch inside this window sets the stop latch, so a stop that is
 * still high from before start never ends the shot, while a stop with or just after start does.
-* A stop edge up to about 0.1 ns before start is also taken, and its shot reads code 0.
+* A stop edge shortly before start (within about 0.1 ns) fails. It can be ignored, so that the
+* shot runs on to overflow, or taken with a code that does not follow the interval, so stop edges
+* must come after start.
 XMw1p w1 ck_stop vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMw1n w1 ck_stop vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMw2p w2 w1 vdd vdd sg13_lv_pmos w=1u l=0.4u

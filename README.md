@@ -149,10 +149,9 @@ A stop that comes with its start or any time after it ends the shot. Stops from 
 0.07 ns after start read code 0 at tt (close_stop bench), because the code's offset is about
 -2.2 LSB, and the codes rise with the stop from there. A stop that is still high when start
 comes, or one 1 ns before start, is ignored, and so is a start that is already high when `arm`
-rises (start_stop bench). The stop latch's window stays open for about 0.2 ns after a stop
-edge at tt, so from the node timings of that bench (a `signoff sim` run at tt on the working
-tree that became commit `559f131`) a stop edge up to about 0.1 ns before start is also taken
-and reads code 0. No bench applies such a stop yet.
+rises (start_stop bench). A stop edge shortly before start (within about 0.1 ns) fails. It
+can be ignored, so that the shot runs on to overflow, or taken with a code that does not follow
+the interval, so stop edges must come after start.
 
 A shot that starts 80 ns after the end of another runs within 0.006 % of the first shot after
 reset at every corner (`period_shot_difference`), because the fine samplers' tails are
