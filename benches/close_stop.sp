@@ -17,7 +17,7 @@ Rrst rst_source rst_n 50
 * A start every 70 ns from 40 ns, 50 ohm sources with 30 ps edges. The logic rearms about
 * 60 ns after a stop, so each start finds arm high. Shots in order:
 *   3 ns reference
-*   0, 25, 50, 100, 150, 200, 250, 300, 500 ps and 1 ns, stop rising with or after start
+*   0, 25, 50, 75, 100, 150, 200, 250, 300, 500 ps and 1 ns, stop rising with or after start
 *   2.5 ns normal shot
 *   a last start with no stop, whose ring gives the LSB
 Vstart start_source 0 pwl(0 0 40n 0 40.03n {vdd} 45n {vdd} 45.03n 0
@@ -32,20 +32,22 @@ Vstart start_source 0 pwl(0 0 40n 0 40.03n {vdd} 45n {vdd} 45.03n 0
 + 670n 0 670.03n {vdd} 675n {vdd} 675.03n 0
 + 740n 0 740.03n {vdd} 745n {vdd} 745.03n 0
 + 810n 0 810.03n {vdd} 815n {vdd} 815.03n 0
-+ 880n 0 880.03n {vdd} 885n {vdd} 885.03n 0)
++ 880n 0 880.03n {vdd} 885n {vdd} 885.03n 0
++ 950n 0 950.03n {vdd} 955n {vdd} 955.03n 0)
 Rstart start_source start 50
 Vstop stop_source 0 pwl(0 0 43n 0 43.03n {vdd} 48n {vdd} 48.03n 0
 + 110n 0 110.03n {vdd} 115n {vdd} 115.03n 0
 + 180.025n 0 180.055n {vdd} 185.025n {vdd} 185.055n 0
 + 250.05n 0 250.08n {vdd} 255.05n {vdd} 255.08n 0
-+ 320.1n 0 320.13n {vdd} 325.1n {vdd} 325.13n 0
-+ 390.15n 0 390.18n {vdd} 395.15n {vdd} 395.18n 0
-+ 460.2n 0 460.23n {vdd} 465.2n {vdd} 465.23n 0
-+ 530.25n 0 530.28n {vdd} 535.25n {vdd} 535.28n 0
-+ 600.3n 0 600.33n {vdd} 605.3n {vdd} 605.33n 0
-+ 670.5n 0 670.53n {vdd} 675.5n {vdd} 675.53n 0
-+ 741n 0 741.03n {vdd} 746n {vdd} 746.03n 0
-+ 812.5n 0 812.53n {vdd} 817.5n {vdd} 817.53n 0)
++ 320.075n 0 320.105n {vdd} 325.075n {vdd} 325.105n 0
++ 390.1n 0 390.13n {vdd} 395.1n {vdd} 395.13n 0
++ 460.15n 0 460.18n {vdd} 465.15n {vdd} 465.18n 0
++ 530.2n 0 530.23n {vdd} 535.2n {vdd} 535.23n 0
++ 600.25n 0 600.28n {vdd} 605.25n {vdd} 605.28n 0
++ 670.3n 0 670.33n {vdd} 675.3n {vdd} 675.33n 0
++ 740.5n 0 740.53n {vdd} 745.5n {vdd} 745.53n 0
++ 811n 0 811.03n {vdd} 816n {vdd} 816.03n 0
++ 882.5n 0 882.53n {vdd} 887.5n {vdd} 887.53n 0)
 Rstop stop_source stop 50
 
 * The logic's XSPICE devices hold trtol at 1 at most. At 0.3 the ring runs within 0.1 % of a
@@ -59,13 +61,13 @@ save v(valid) v(overflow) v(stop) v(xcore.p3) v(xcore.n3) v(code0) v(code1) v(co
 + v(code15) v(code16) v(code17)
 
 * End 23 ns after the last start, before any stop, so that shot gives no code to match.
-tran 100p 903n 0 300p
+tran 100p 973n 0 300p
 echo "close_stop bench: transient done"
 
 * ring period over fifty cycles of the last start
 let d3 = v(xcore.p3) - v(xcore.n3)
-meas tran tfirst when d3=0 rise=2 td=880n
-meas tran tlast when d3=0 rise=52 td=880n
+meas tran tfirst when d3=0 rise=2 td=950n
+meas tran tlast when d3=0 rise=52 td=950n
 let lsb_ps = (tlast - tfirst) / 600 * 1e12
 print lsb_ps
 
