@@ -169,6 +169,7 @@ module tdc_logic #(
 
   typedef struct packed {
     logic               trusted;
+    logic               counted;
     logic               saturate;
     logic signed [15:0] lap;
   } count_view_t;
@@ -214,12 +215,14 @@ module tdc_logic #(
     end
 
     view.trusted  = phase_mod >= 2 && phase_mod <= 9;
+    view.counted  = crossings != 0 || carry;
     view.lap      = crossings - 16'sd1 - 16'(phase_floor);
     view.saturate = carry && !(wrapped && count == '0);
     return view;
   endfunction
 
   count_view_t view_a, view_b, view_used;
+  logic        before_launch;
 
   assign view_a = prescaler_view(fine_decode(fine_q), CROSSING_A,
                                  s_stop_q[1], s_stop_q[0], s_final_q[1], s_final_q[0],
@@ -228,6 +231,13 @@ module tdc_logic #(
                                  s_stop_q[3], s_stop_q[2], s_final_q[3], s_final_q[2],
                                  s_init[3], s_init[2], count_b_q, carry_b_q);
   assign view_used = view_b.trusted ? view_b : view_a;
+
+  // Read index 11 with nothing counted by prescaler B as the lap before the first
+  // At the fast corner a stop with start can clock the samplers before the closer's first
+  // crossing. They then read the idle ring, whose all-high code is also index 11 of the first
+  // lap, and A has not counted in either case. B changes state at phase 3 + d, so it has counted
+  // by index 11 of the first lap as long as d stays under 8 LSB.
+  assign before_launch = fine_decode(fine_q) == 4'd11 && !view_b.counted;
 
   // Stop the readout's clock while the converter waits
   // In ARMED with no stop or wrap seen, every register below holds its value, so its clock is
@@ -318,7 +328,7 @@ module tdc_logic #(
 
         DECODING: begin
           fine_index_q <= fine_decode(fine_q);
-          lap_q        <= view_used.lap;
+          lap_q        <= before_launch ? -16'sd1 : view_used.lap;
           saturate_q   <= view_used.saturate;
           state        <= REPORTING;
         end

@@ -308,6 +308,32 @@ module tdc_logic_tb;
     shot("stop a quarter LSB after start", whole_fs(lsb / 4.0));
     shot("stop one LSB after start", whole_fs(lsb));
 
+    // Case 1c: samplers clocked before the closer's first crossing, then index 11 of lap 0
+    // Move the model's earliest sample 1.6 LSB before phase 0's first crossing, as the sampler
+    // clock of a stop with start comes at ff_cold. Each of B's four states is preset, so that
+    // the crossings after stop also wrap counter B once.
+    $display("case 1c: samplers clocked before the first crossing");
+    begin
+      real earliest;
+      earliest = core.earliest_sample;
+      core.earliest_sample = whole_fs(-1.6 * lsb);
+      for (int b = 0; b < 4; b++) begin
+        core.preset(2'(b + 1), 2'(b));
+        shot($sformatf("stop with start, samplers 1.6 LSB early, B preset %0d", b), 1000.0);
+        check(fine === 6'b111111 && code === '0,
+              $sformatf("idle fine code %b read as code %0d", fine, code));
+      end
+      core.earliest_sample = earliest;
+    end
+    for (int k = 0; k < 3; k++) begin
+      set_core(D_LSB - 1.75 + 1.25 * k, 4.0);
+      shot($sformatf("lap 0 index 11 at d %0.2f", D_LSB - 1.75 + 1.25 * k),
+           interval_for(crossing_time[11] + 0.25 * lsb));
+      check(fine === 6'b111111 && code === 18'd11,
+            $sformatf("first lap's index 11 read as code %0d", code));
+    end
+    set_typical();
+
     // Case 2: stop swept over one period for three prescaler delays
     $display("case 2: quarter-LSB sweep with d = D - 0.5, D, D + 0.5");
     for (int k = 0; k < 3; k++) begin
@@ -352,6 +378,8 @@ module tdc_logic_tb;
     set_core(D_LSB, 8.0);
     core.preset(2'b11, 2'b11);
     shot_at("wrap after stop", 12.0 * 16383 + 6.5);
+    core.preset(2'b11, 2'b11);
+    shot_at("index 11 of the last lap, counter B wrapped", 12.0 * 16383 + 11.5);
 
     // Case 3d: no stop, the counters overflow
     $display("case 3d: overflow without stop");
