@@ -633,6 +633,82 @@ LSB measured over part of the shot
    average over the whole shot. It now uses 50 periods from the second crossing on, which
    fit in the 21 ns shot at ss_hot.
 
+Stop with start read code 11 at ff_cold
+   The close_stop row first ran at tt and ss_hot only. At ff_cold, stops 0, 25 and 50 ps after
+   start read code 11 where the line through the 3 ns reference shot lies below 0, and from
+   75 ps on the codes followed the line (``signoff sim`` run at ff_cold on the working tree
+   that became commit ``c137e2e``, wrong_codes 3, LSB 27.634 ps, offset -2.56 LSB). For a stop
+   with start the sampler clock rises 168 ps after start's half level at ff_cold, while the
+   closer's output first crosses at 214 ps. At tt the two come at 243 and 258 ps, and at ss_hot
+   at 376 and 365 ps (copies of the bench's deck on commit ``e6207fd`` cut after that shot, with
+   the same step control). The CMOS stop path gains more at the fast corner than the launch
+   through the run drivers and the closer. The samplers then read the idle ring, all six
+   phases high, which is also index 11 of the first lap. At index 11 the logic trusts prescaler
+   A, which has counted nothing in either case, so it gave lap 0 instead of lap -1.
+
+   The logic now reads index 11 as lap -1, and so code 0, while prescaler B has counted no
+   crossing (ripple count 0 after the wrap correction, s_stop equal to s_init and no carry).
+   B changes state at phase 3 + d, so in the first lap it has counted by index 11 as long as d
+   stays under 8 LSB. d is 6.62 to 6.87 LSB at the CI corners (clean-clone CI of commit
+   ``8a20c31``) and 5.77 to 7.18 LSB at the range crossings (commit ``5c43556``), so B's state
+   change comes at least 0.8 LSB (1.1 LSB at the CI corners) before the earliest index-11
+   sample of the first lap, and the s_stop samplers must resolve it within that time. The
+   prescaler_delay row allows d up to 8.5 LSB, and above 8 LSB the first lap's index 11 would
+   read code 0, so the rule does not cover the top half LSB of that row.
+   A sample before launch comes at least 3 + d phases before B's change. The carry counts as
+   well, because counter B wraps to 0 shortly before index 11 of the last lap. Prescaler A
+   cannot separate the two cases, since it changes state only at phase 9 + d. A gate that holds
+   the sampler clock until the closer's first crossing was not tried. It would change the start
+   and stop control, and every stop that it holds would read one code, above the line where the
+   offset is least negative.
+
+   The logic test's case 1c moves the model's earliest sample 1.6 LSB before phase 0's first
+   crossing for each of B's four states and checks code 0, and checks code 11 at index 11 of
+   the first lap for d of 5.25, 6.5 and 7.75 LSB. Case 3c checks index 11 of the last lap. The
+   previous logic fails the four early samples with code 11. ``make -s -C tests/logic`` passes
+   922 checks with no failure, on the RTL and with the kit's cell models, and the logic bench's
+   ``signoff sim`` run at tt reads failures 0 and unknown_outputs 0. These ``signoff sim``
+   runs of the close_stop bench were made on commit ``e6207fd``, two at a time on a machine
+   shared with other jobs:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - stops 0 to 100 ps
+        - largest distance from the line
+        - LSB, offset
+        - wall time
+      * - ff_cold
+        - 0, 0, 0, 0, 1
+        - 0.68 LSB
+        - 27.634 ps, -2.56 LSB
+        - 27.3 min
+      * - tt
+        - 0, 0, 0, 0, 1
+        - 0.74 LSB
+        - 29.872 ps, -2.43 LSB
+        - 25.1 min
+      * - ss_hot
+        - 1, 1, 1, 1, 2
+        - 1.06 LSB
+        - 32.932 ps, -2.10 LSB
+        - 19.3 min
+      * - ss_cold
+        - 1, 1, 1, 1, 2
+        - 1.00 LSB
+        - 32.027 ps, -1.67 LSB
+        - 21.4 min
+
+   Every run read wrong_codes 0. At ss_hot the sampler clock follows the closer's first
+   crossing, and at both slow corners the stops with start read code 1, one LSB above the line
+   and within the row's 1.5 LSB, as they did at ss_hot before the change. The run at ss_cold
+   is outside CI, where the row runs at tt, ss_hot and ff_cold. The run that showed the fault
+   at ff_cold took 30.5 minutes. The flow on commit ``e6207fd`` (``make -s -C flow figures``)
+   gives 0 violations, a worst slack of 0.276 ns at the slow corner and 0.087 ns at the fast
+   one (hold, removal checks from the reset synchroniser into code registers), no
+   unconstrained endpoint and 0.376 mW of logic power.
+
 Logic flow
 ----------
 
@@ -1015,8 +1091,9 @@ Stop before the ring's first crossing read code 11
    circuit's stop latch also waits for launch, and the close_stop bench reads code 0 for stops
    from 0 to 0.07 ns after start. The file has no delay for that path, so the model clocks such
    a stop's samplers in the middle of the first bin and halts the ring as much later. The logic
-   still reads 11 for a clock edge before the first crossing, so it relies on the stop latch
-   for these stops.
+   now reads a sample before the first crossing as code 0 (see the note on stops with start at
+   ff_cold), and the logic test moves the model's earliest sample before that crossing to
+   check it.
 
 Overflow case timed out on the model's ring
    The logic test's overflow case waited 1000 clock cycles, enough for 16384 laps of the old

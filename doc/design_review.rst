@@ -316,3 +316,9 @@ except where a status names another run.
      - None. The documents require stop edges after start.
      - Stops before start at tt and ss_hot, outside CI.
      - documented
+   * - 36
+     - At ff_cold a stop with start sampled the idle ring and read code 11.
+     - serious
+     - Index 11 with nothing counted by prescaler B reads code 0.
+     - close_stop bench; logic test case 1c.
+     - met at four corners (runs of e6207fd)

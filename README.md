@@ -72,7 +72,7 @@ source column below names what is extracted.
 | full_scale | at least 40 ns | 40.93 ns, no overflow | ff_cold | extracted | met |
 | dnl | at most 0.5 LSB | 0.23 LSB, 20 mismatch samples | tt | extracted | met |
 | power | at most 12 mW | 10.15 mW, logic not included | tt | extracted | met for the transistors |
-| power with the logic (goal converter_power_mw) | at most 12 mW | 10.52 mW, 10.15 mW and power_logic's 0.369 mW | tt | extracted and flow | met, logic estimated |
+| power with the logic (goal converter_power_mw) | at most 12 mW | 10.53 mW, 10.15 mW and power_logic's 0.376 mW | tt | extracted and flow | met, logic estimated |
 | phase_margin | at least 55 deg | 84.8 deg (84.8 to 96.3) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | startup | at most 5 % | 1.25 % (0.14 to 1.25) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | model_agreement | at most 3 % | 0.42 % at ff_cold (0.02 to 0.42), CI of `6a08e67` | tt, ss_cold, ss_hot, ff_cold | model against the extracted ring | met |
@@ -80,8 +80,8 @@ source column below names what is extracted.
 | logic_bench | 0 failures | 0 | RTL | Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | Icarus | met |
 | flow_violations | 0 | 0, sim | slow and fast libraries | flow | met |
-| flow_slack_slow | at least 0 ns | 0.294 ns, hold, sim | slow library, 5 % derate | flow | met |
-| flow_slack_fast | at least 0 ns | 0.124 ns, hold, sim | fast library, 5 % derate | flow | met |
+| flow_slack_slow | at least 0 ns | 0.276 ns, hold, sim | slow library, 5 % derate | flow | met |
+| flow_slack_fast | at least 0 ns | 0.087 ns, hold, sim | fast library, 5 % derate | flow | met |
 | tail_margin | at least 0 V | 4.1 mV at ss_hot (4.1 mV to 0.32 V) | tt, ss_cold, ss_hot, ff_cold | extracted | met, thin at ss_hot |
 | lsb_mismatch | at most 35 ps | 34.02 ps (32.31 to 34.02), 10 mismatch samples | ss_hot | extracted | met |
 | dnl_ss_hot | at most 0.5 LSB | 0.19 LSB (0.11 to 0.19), 10 mismatch samples | ss_hot | extracted | met |
@@ -90,13 +90,13 @@ source column below names what is extracted.
 | period_drift | at most 0.03 % | 0.0069 % at ff_cold (0.0051 to 0.0069) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | period_start_states | at least 2 | 2 | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | flow_unconstrained | 0 | 0, sim | slow and fast libraries | flow | met |
-| power_logic | at most 0.5 mW | 0.369 mW, sim, an estimate at a conversion's activity | typical library | flow | met |
+| power_logic | at most 0.5 mW | 0.376 mW, sim, an estimate at a conversion's activity | typical library | flow | met |
 | prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | prescaler_delay | 5.5 to 8.5 LSB | 6.62 to 6.87 LSB | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | converter_duty_low, _high | 40 to 60 % | 52.5 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | sampler_resolution | 0 wrong decisions | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | start_stop_events | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| close_stop_codes | 0 wrong codes | 0 | tt, ss_hot | extracted | met |
+| close_stop_codes | 0 wrong codes | 0 | tt, ss_hot, ff_cold | extracted | met |
 | halt_crossings | at most 3 | 3 at ss_hot, 2 at the other corners | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met, no margin at ss_hot |
 | halt_runts | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
 | halt_partials | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
@@ -145,13 +145,15 @@ offset (`offset_lsb` in the span bench). The replica bias needs about 2 us to se
 power-up, and `rst_n` must be held low for that time, because the logic registers the
 prescalers' start states as it leaves reset.
 
-A stop that comes with its start or any time after it ends the shot. Stops from 0 to about
-0.07 ns after start read code 0 at tt (close_stop bench), because the code's offset is about
--2.2 LSB, and the codes rise with the stop from there. A stop that is still high when start
-comes, or one 1 ns before start, is ignored, and so is a start that is already high when `arm`
-rises (start_stop bench). A stop edge shortly before start (within about 0.1 ns) fails. It
-can be ignored, so that the shot runs on to overflow, or taken with a code that does not follow
-the interval, so stop edges must come after start.
+A stop that comes with its start or any time after it ends the shot. Stops from 0 to 75 ps
+after start read code 0 at tt and ff_cold and code 1 at ss_cold and ss_hot (close_stop bench),
+because the code's offset is negative, and the codes rise with the stop from there. At ff_cold
+such a stop clocks the samplers before the closer's first crossing, and the logic reads the
+idle ring that they see as the lap before the first, so as code 0. A stop that is still high
+when start comes, or one 1 ns before start, is ignored, and so is a start that is already high
+when `arm` rises (start_stop bench). A stop edge shortly before start (within about 0.1 ns)
+fails. It can be ignored, so that the shot runs on to overflow, or taken with a code that does
+not follow the interval, so stop edges must come after start.
 
 A shot that starts 80 ns after the end of another runs within 0.006 % of the first shot after
 reset at every corner (`period_shot_difference`), because the fine samplers' tails are
@@ -280,7 +282,8 @@ benches of the specification's rows first, so the drift bench, whose row is the 
 starts after about 11 minutes and ends near the end of the run. Stage 3 adds the model bench
 at four corners (at most 3 minutes each), its fault's reruns at every corner and the flow,
 about 40 run-minutes by estimate. The flow bench took
-150 s of wall time on two cores in its `signoff sim` run on commit `7b18c19`.
+150 s of wall time on two cores in its `signoff sim` run on commit `7b18c19`. The close_stop
+bench has since gained a shot and a run at ff_cold, about 15 more run-minutes by estimate.
 
 | bench | runs | minutes |
 |---|---|---|
