@@ -68,7 +68,8 @@ CROSSING_BENCHES := ring ring_supply replica_loop startup prescaler mcml2cmos st
 
 crossings: layout
 	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out build/crossings/signoff
-	$(PYTHON) benches/crossings/summary.py $(CROSSINGS) build/crossings/signoff/spec --out build/crossings/summary.md
+	-signoff sim $(CROSSINGS) span --corner ss_hot_bcs --out build/crossings/span
+	$(PYTHON) benches/crossings/summary.py $(CROSSINGS) build/crossings/signoff/spec build/crossings/span/spec --out build/crossings/summary.md
 
 # whole converter, stop swept over one ring period at tt and ss_hot, outside CI
 sweep_stop: cosim layout

@@ -83,6 +83,11 @@ XMpb1 gb1 cb1 vdd_conv vdd_conv sg13_lv_pmos w=1.12u l=0.13u
 .ic v(qa0p)={vdd} v(qa0n)={vdd-0.4} v(qa1p)={vdd} v(qa1n)={vdd-0.4}
 .ic v(qb0p)={vdd} v(qb0n)={vdd-0.4} v(qb1p)={vdd} v(qb1n)={vdd-0.4}
 
+* Start the core's prescalers in state 11 too, because the operating point can leave their
+* latches balanced, and a late resolution would count as a change at rest.
+.ic v(xcore.a0p)={vdd} v(xcore.a0n)={vdd-0.4} v(xcore.a1p)={vdd} v(xcore.a1n)={vdd-0.4}
+.ic v(xcore.b0p)={vdd} v(xcore.b0n)={vdd-0.4} v(xcore.b1p)={vdd} v(xcore.b1n)={vdd-0.4}
+
 .option method=gear reltol=1e-4
 
 .control
@@ -90,6 +95,7 @@ save v(vdd) v(php) v(phn) v(tapp) v(tapn) v(clkap) v(clkan) v(clkbp) v(clkbn)
 save v(qa0p) v(qa0n) v(qa1p) v(qa1n) v(qb0p) v(qb0n) v(qb1p) v(qb1n) v(ca1) v(cb1) v(vbp) v(vbn)
 save v(xpsa.xslave0.tail) v(xpsa.xslave0.track) v(xpsa.xslave0.hold)
 save i(vtap) i(vdrv) i(vps) i(vconv)
+save v(s_live0) v(s_live1) v(s_live2) v(s_live3) v(xcore.cap) v(xcore.can) v(xcore.cbp) v(xcore.cbn)
 
 * Measure the ring period, then clock the prescalers at it with the ring idle. The period is
 * only the source's, so a 2 ps step limit serves (0.05 % long against 0.5 ps at tt).
@@ -128,6 +134,45 @@ repeat 2
   end
   echo "prescaler bench: case $caseno transient done, checking the count"
 
+  * Count the core's live state changes from 3 ns on, with the core armed and its ring at rest.
+  * A prescaler whose clock does not steer its latches fully runs as a ring oscillator here.
+  if $caseno = 0
+    let half = v(vdd)[0]/2
+    let idle_state_changes = 0
+    let bit = 0
+    while bit < 4
+      let k = 1
+      while k < 200
+        let tc = -1
+        if bit = 0
+          meas tran tc when v(s_live0)=$&half cross=$&k from=3n
+        end
+        if bit = 1
+          meas tran tc when v(s_live1)=$&half cross=$&k from=3n
+        end
+        if bit = 2
+          meas tran tc when v(s_live2)=$&half cross=$&k from=3n
+        end
+        if bit = 3
+          meas tran tc when v(s_live3)=$&half cross=$&k from=3n
+        end
+        if tc < 0
+          break
+        end
+        let idle_state_changes = idle_state_changes + 1
+        let k = k + 1
+      end
+      let bit = bit + 1
+    end
+    let idle_window_ns = 1e9*(v(time)[length(v(time))-1] - 3n)
+    let clock_a = v(xcore.cap) - v(xcore.can)
+    let clock_b = v(xcore.cbp) - v(xcore.cbn)
+    meas tran idle_clock_a avg clock_a from=3n
+    meas tran idle_clock_b avg clock_b from=3n
+    let idle_clock_swing_mv = 1e3*min(abs(idle_clock_a), abs(idle_clock_b))
+    echo "prescaler bench: core's live states checked with the ring at rest"
+  end
+
   * measure the clock period at the tap input
   let tr4 = -1
   let tr5 = -1
@@ -158,8 +203,39 @@ repeat 2
         continue
       end
 
-      * read the state one period after the crossing
+      * find the first bit change after the crossing
+      let td = tk + 5p
+      let t0 = -1
+      let t1 = -1
+      if side = 0
+        meas tran t0 when v(qa0p)=v(qa0n) cross=1 td=$&td
+        meas tran t1 when v(qa1p)=v(qa1n) cross=1 td=$&td
+      else
+        meas tran t0 when v(qb0p)=v(qb0n) cross=1 td=$&td
+        meas tran t1 when v(qb1p)=v(qb1n) cross=1 td=$&td
+      end
+      let dk = 1
+      if t0 > 0 & t0 - tk < per
+        let dk = t0 - tk
+      end
+      if t1 > 0 & t1 - tk < per & t1 - tk < dk
+        let dk = t1 - tk
+      end
+      if dk < 1
+        let dsum = dsum + dk
+        let dcount = dcount + 1
+        let dmin = min(dmin, dk)
+        let dmax = max(dmax, dk)
+      else
+        let missed = missed + 1
+      end
+
+      * Read the state half a period after that change, midway to the next one. At 220 ps d is
+      * about 0.8 of a period, so a read one period after the crossing met the next change.
       let ts = tk + per
+      if dk < 1
+        let ts = tk + dk + per/2
+      end
       let s0p = 0
       let s0n = 0
       let s1p = 0
@@ -192,39 +268,17 @@ repeat 2
           let state = 3
         end
       end
-      if prev >= 0
+
+      * count an undecided state as a miss, and check the Johnson order
+      if state < 0
+        let missed = missed + 1
+      end
+      if prev >= 0 & state >= 0
         if state <> (prev + 1) % 4
           let missed = missed + 1
         end
       end
       let prev = state
-
-      * find the first bit change after the crossing
-      let td = tk + 5p
-      let t0 = -1
-      let t1 = -1
-      if side = 0
-        meas tran t0 when v(qa0p)=v(qa0n) cross=1 td=$&td
-        meas tran t1 when v(qa1p)=v(qa1n) cross=1 td=$&td
-      else
-        meas tran t0 when v(qb0p)=v(qb0n) cross=1 td=$&td
-        meas tran t1 when v(qb1p)=v(qb1n) cross=1 td=$&td
-      end
-      let dk = 1
-      if t0 > 0 & t0 - tk < per
-        let dk = t0 - tk
-      end
-      if t1 > 0 & t1 - tk < per & t1 - tk < dk
-        let dk = t1 - tk
-      end
-      if dk < 1
-        let dsum = dsum + dk
-        let dcount = dcount + 1
-        let dmin = min(dmin, dk)
-        let dmax = max(dmax, dk)
-      else
-        let missed = missed + 1
-      end
       let k = k + 1
     end
     echo "prescaler bench: side $&side checked"
@@ -309,6 +363,7 @@ repeat 2
     print latch_tail_min_v latch_track_min_v latch_hold_min_v q_low_v vbp_v vbn_v
     print tap_current_ua driver_current_ua prescaler_current_ua converter_current_ua clock_path_current_ua
     print converter_duty_a_pct converter_duty_b_pct
+    print idle_state_changes idle_window_ns idle_clock_swing_mv
   else
     let missed_counts_220ps = missed
     let prescaler_delay_220ps_ps = prescaler_delay_ps

@@ -102,3 +102,33 @@ def test_values_without_columns_fail(tmp_path):
     (spec / "values.csv").write_text("figure;corner\nlsb;hot\n")
     with pytest.raises(SummaryError):
         crossings_summary.summary(config, spec)
+
+
+def test_second_folder_fills_its_corner(tmp_path):
+    config, spec = make_spec(tmp_path, "lsb,hot,22.0,ps,schematic\nlsb,cold,,ps,schematic\n"
+                                       "drift,cold,,%,schematic\n")
+    second = tmp_path / "second"
+    other_run = second / "ring_supply" / "cold"
+    other_run.mkdir(parents=True)
+    for name, stamp in (("run.sp", 2000), ("run.log", 2030)):
+        (other_run / name).write_text("x")
+        os.utime(other_run / name, (stamp, stamp))
+    (second / "values.csv").write_text("row,where,value,unit,netlist\nlsb,cold,33.0,ps,schematic\n"
+                                       "drift,cold,3.5,%,schematic\n")
+    (second / "table.md").write_text(TABLE.replace("5.5 | % | cold | 5.5 | 5.5 | missed", "3.5 | % | cold | 3.5 | 3.5 | met"))
+    text, gaps = crossings_summary.summary(config, [spec, second])
+    assert gaps == 0
+    assert table_row(text, "lsb") == "| lsb | at most 35 ps | 22 | 33 | met on the schematic |"
+    assert table_row(text, "drift") == "| drift | at most 4 |  | 3.5 | met on the schematic |"
+    assert "| ring | 1 | 1.5 | 1.50 |" in text
+    assert "| ring_supply | 1 | 0.5 | 0.50 |" in text
+
+
+def test_figure_in_two_folders_fails(tmp_path):
+    config, spec = make_spec(tmp_path, "lsb,hot,22.0,ps,schematic\nlsb,cold,31.0,ps,schematic\n")
+    second = tmp_path / "second"
+    (second / "ring" / "cold").mkdir(parents=True)
+    (second / "values.csv").write_text("row,where,value,unit,netlist\nlsb,cold,30.0,ps,schematic\n")
+    (second / "table.md").write_text(TABLE)
+    with pytest.raises(SummaryError):
+        crossings_summary.summary(config, [spec, second])

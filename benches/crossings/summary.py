@@ -68,16 +68,35 @@ def cell_text(value):
     return f"{number:.4g}", True
 
 
-def summary(config, spec):
+def merge_runs(specs, abouts):
+    """Figures and statuses of several spec folders, each row's status from a folder with its figures."""
+    values, statuses = {}, {}
+    for spec in specs:
+        run_values = read_values(Path(spec) / "values.csv")
+        run_statuses = read_statuses(Path(spec) / "table.md", abouts)
+        for key, value in run_values.items():
+            if not value.strip():
+                values.setdefault(key, value)
+                continue
+            if values.get(key, "").strip():
+                raise SummaryError(f"{key[0]} at {key[1]} has figures in two spec folders")
+            values[key] = value
+            if key[0] in run_statuses:
+                statuses[key[0]] = run_statuses[key[0]]
+    return values, statuses
+
+
+def summary(config, specs):
     """Markdown tables of the figures, the corners and the bench times, and the count of gaps."""
+    if isinstance(specs, (str, Path)):
+        specs = [specs]
     config = tomllib.loads(Path(config).read_text())
     corners = config.get("corner", [])
     rows = config.get("spec", [])
     if not corners or not rows:
         raise SummaryError("the configuration has no corners or no rows")
     names = [corner["name"] for corner in corners]
-    values = read_values(Path(spec) / "values.csv")
-    statuses = read_statuses(Path(spec) / "table.md", {row["about"]: row["name"] for row in rows})
+    values, statuses = merge_runs(specs, {row["about"]: row["name"] for row in rows})
 
     # figures by row and corner
     lines = ["| row | limit | " + " | ".join(names) + " | status |",
@@ -103,7 +122,12 @@ def summary(config, spec):
 
     # run times
     lines += ["", "| bench | runs | CPU minutes | per run |", "|---|---|---|---|"]
-    for bench, (runs, seconds) in bench_times.bench_times(spec).items():
+    times = {}
+    for spec in specs:
+        for bench, (runs, seconds) in bench_times.bench_times(spec).items():
+            old_runs, old_seconds = times.get(bench, (0, 0.0))
+            times[bench] = (old_runs + runs, old_seconds + seconds)
+    for bench, (runs, seconds) in times.items():
         lines.append(f"| {bench} | {runs} | {seconds / 60:.1f} | {seconds / 60 / runs:.2f} |")
     return "\n".join(lines) + "\n", gaps
 
@@ -111,12 +135,12 @@ def summary(config, spec):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("config")
-    parser.add_argument("spec", help="the spec folder of a signoff sim run")
+    parser.add_argument("spec", nargs="+", help="the spec folders of signoff sim runs")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
     # write the tables, then fail on any figure that is missing
-    print(f"summary: reading {args.spec}")
+    print(f"summary: reading {', '.join(args.spec)}")
     text, gaps = summary(args.config, args.spec)
     heading = ("# Range crossings\n\nEach block's shortest bench at the crossings of the specification's "
                "ranges, run by `signoff sim` with the drawn ring and replica bias extracted and the "
