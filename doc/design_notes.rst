@@ -340,7 +340,7 @@ Prescaler, clock driver and converters
 Clock driver overloaded the tap buffer
    A single 450 uA driver stage with an 8 um pair loaded the 100 uA tap so much that its
    output swung 87 mV with a 200 ps time constant. The driver is now two stages, a light
-   150 uA input stage with a 2 um pair and a 350 uA output stage.
+   150 uA input stage with a 2 um pair and a separate output stage.
 
 Pairs above about 50 uA/um had no gain
    The first tap buffer (1 um pair at 100 uA) and clock driver input (2 um at 150 uA) had a
@@ -359,6 +359,40 @@ Latch headroom at the slow corners
    rose to 8.0 LSB. The clock pair is now 6 um and the clock driver's common level drop is
    25 mV instead of 0.1 V, which puts the latch tail at 0.203 V (ss_cold) and 0.240 V
    (ss_hot) with d at 7.8 and 7.3 LSB (prescaler bench).
+
+Prescalers ran at rest with bcs passives at 85 C
+   The clock driver's swing is its output tail current times its rppd loads, so it falls with
+   bcs passives, and at 85 C the latches' clock pairs need more of it to steer their tails
+   fully. With the ring at rest, the output stage of seven 50 uA units gave 243 mV at ss
+   transistors with bcs passives, 85 C and 1.08 V, and 266 mV with tt transistors at the same
+   point. There the holding latches tracked as well, each divider ran as a ring oscillator of
+   four latches, and the core's live states changed 30 and 26 times in 12 ns. The whole
+   converter at the ss point read 668 for a 1 ns shot and 1810 for a 21 ns shot, a span error
+   of 469 LSB. No bench had watched the prescalers with the ring at rest, and the crossings
+   had run ss transistors with bcs passives only at -40 C.
+
+   Idle runs at those two points, ngspice decks cut from the bench's runs with the output
+   stage's current or load changed and each started from a Johnson state, put the swing below
+   which the divider runs at 253 to 270 mV (ss) and 277 to 290 mV (tt). The output stage now has ten units (500 uA), and its level-shift
+   resistor is wider to keep the 25 mV drop. The resting swing is 322 mV and 353 mV at the two
+   points and 386 to 478 mV at the four corners. The prescaler bench now watches the core's
+   live states for 12 ns with the ring at rest (idle_state_changes), and the crossings hold a
+   whole-converter span case at the ss point, which reads 32 and 705 (0.03 LSB). The converter
+   takes about 0.36 mW more. The larger swing lowers the clock's level at its crossing, so the
+   latch tail's lowest point is 0.18 V at ss_cold, and d is 6.2 to 7.2 LSB over the corners and
+   crossings. The figures of the seven-unit stage come from ``signoff sim`` runs of commit
+   ``145d4d3`` with the idle watch of commit ``381b6ad``, and those of the ten-unit stage from
+   runs on the working tree that became ``381b6ad``.
+
+Prescaler bench read its 220 ps case mid-change
+   The bench read each state one period after the crossing. At the 220 ps margin clock d is
+   about 0.8 of a period, so nearly every read fell in the next change, within 0.1 V of zero,
+   and such undecided reads were skipped, not counted. The case therefore checked almost
+   nothing, and with the larger clock swing it printed 10 misses at ff_cold where the
+   waveforms counted in order. The bench now reads half a period after the measured change and
+   counts an undecided read as a miss. The 220 ps case then reads no miss at ff_cold, with the
+   old and the new clock driver, nor at tt, 1.32 V and 27 C or ss, 1.32 V and -40 C, and 32
+   misses at ff transistors with wcs passives, whose own ring runs at 367 ps.
 
 Converter duty cycle at ff_cold
    The converter's falling output was slow, giving 60.5 % duty. The first inverter's PMOS is
@@ -861,6 +895,18 @@ with run switching 0.35 to 0.50 ns after stop. Run falls a fixed CMOS delay afte
 edge, and there the fast transistors put that fall too few LSB of the slow ring after the edge,
 inside stage 3's transition. The crossings configuration had no halt_partials row, and it now
 holds one. The miss stays in the open list with halt_window.
+
+The crossings then gained ss and tt transistors with bcs passives at 85 C and 1.08 V, where
+the prescalers ran at rest (see the prescaler notes), and a whole-converter span case at the ss
+one. With the ten-unit clock driver the prescaler bench ran at all eight crossings (``signoff
+sim`` of ``benches/crossings/crossings.toml`` on the working tree that became commit
+``381b6ad``): no change of the core's live states at rest (resting clock swing 309 to 577 mV), no
+missed count at the ring's rate and d 6.21 to 7.19 LSB. The span case read 32 and 705 (0.03
+LSB), and a span run at the tt point, which has no row, 33 and 723 (0.02 LSB). The other block
+benches met every row at the two new crossings in the same tree (lsb 29.68 and 28.96 ps,
+lsb_supply 2.40 and 1.54 %, phase margin 121.6 and 106.0 deg, startup 1.51 and 0.42 %, duty
+cycle 52.9 and 53.2 %, no wrong sampler decision or control event, two halt crossings, no runt
+or partial excursion).
 
 Stop swept over one period
 --------------------------

@@ -316,3 +316,10 @@ except where a status names another run.
      - None. The documents require stop edges after start.
      - Stops before start at tt and ss_hot, outside CI.
      - documented
+   * - 37
+     - At 85 C, 1.08 V, bcs passives, a 243 to 266 mV resting clock lets prescalers
+       oscillate; span 469 LSB off.
+     - serious
+     - Ten-unit driver output stage, at least 309 mV at rest.
+     - idle_state_changes, every corner and crossing; span crossing case.
+     - met

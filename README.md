@@ -93,6 +93,7 @@ source column below names what is extracted.
 | power_logic | at most 0.5 mW | 0.369 mW, sim, an estimate at a conversion's activity | typical library | flow | met |
 | prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | prescaler_delay | 5.5 to 8.5 LSB | 6.62 to 6.87 LSB | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
+| idle_state_changes | 0 | 0, resting clock swing 386 to 478 mV, `signoff sim` of commit `381b6ad` | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | converter_duty_low, _high | 40 to 60 % | 52.5 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | sampler_resolution | 0 wrong decisions | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | start_stop_events | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
@@ -193,7 +194,7 @@ runs in CI (about two and a half minutes on two cores, products under `build/flo
 
 Two longer runs stay outside CI, and their results are recorded in `doc/design_notes.rst`:
 
-    make crossings     # each block's shortest bench at the crossings of the supply, temperature and passive ranges
+    make crossings     # each block's shortest bench at the crossings of the supply, temperature and passive ranges, and one span case
     make sweep_stop    # the whole converter with the stop swept over one ring period in 7 ps steps, at tt and ss_hot
 
 ## Real-number model
