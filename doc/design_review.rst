@@ -322,3 +322,10 @@ except where a status names another run.
      - Index 11 with nothing counted by prescaler B reads code 0.
      - close_stop bench; logic test case 1c.
      - met at four corners (runs of e6207fd)
+   * - 37
+     - At 85 C, 1.08 V, bcs passives, a 243 to 266 mV resting clock lets prescalers
+       oscillate; span 469 LSB off.
+     - serious
+     - Ten-unit driver output stage, at least 309 mV at rest.
+     - idle_state_changes, every corner and crossing; span crossing case.
+     - met
