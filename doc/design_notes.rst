@@ -394,6 +394,14 @@ Prescaler bench read its 220 ps case mid-change
    old and the new clock driver, nor at tt, 1.32 V and 27 C or ss, 1.32 V and -40 C, and 32
    misses at ff transistors with wcs passives, whose own ring runs at 367 ps.
 
+Idle count voided by its own last search
+   The idle watch counts a live bit's crossings with one measure each until the search finds
+   none, so its last measure fails by design. signoff voids a run whose failed measure other
+   lines use unless the bench lists it in ``may_fail``, so the prescaler runs of commit
+   ``381b6ad`` printed their figures in the run logs, which the notes above quote, while
+   signoff counted the three prescaler rows as not measured, and the clean-clone CI of commit
+   ``c701647`` failed them at every corner. The bench now lists the measure ``tc``.
+
 Converter duty cycle at ff_cold
    The converter's falling output was slow, giving 60.5 % duty. The first inverter's PMOS is
    now 2 um, which raises its threshold (54.5 % at ff_cold).

@@ -41,7 +41,7 @@ except where a status names another run.
      - Logic test cases 2 and 2b (stop swept in quarter-LSB steps at d = D - 1.75 to
        D + 1.75); prescaler bench prints d at every corner (project row prescaler_delay,
        5.5 to 8.5 LSB).
-     - met; d is 6.62 to 6.87 LSB against D = 7 (clean-clone CI of commit 8a20c31)
+     - met; d is 6.80 to 6.93 LSB against D = 7 (clean-clone CI of commit c701647)
    * - 3
      - One small tap buffer driving eight latch clock pairs leaves a third of the swing at the
        fast corner.
@@ -172,10 +172,10 @@ except where a status names another run.
      - serious
      - A stop latch replaces the stop flop. A stop edge sets it while launch is high, and
        launch follows start through one gate from the run flop's master node.
-     - close_stop bench at tt and ss_hot (project row close_stop_codes); start_stop bench at
-       every corner.
-     - met: every stop from 0 to 1 ns after start gives its code at tt and ss_hot, and the
-       normal shot after them reads right
+     - close_stop bench at tt, ss_hot and ff_cold (project row close_stop_codes); start_stop
+       bench at every corner.
+     - met: every stop from 0 to 1 ns after start gives its code at tt, ss_hot and ff_cold,
+       and the normal shot after them reads right (clean-clone CI of commit c701647)
    * - 19
      - A fixed CMOS halt delay against a window that follows rppd spreads about 11 LSB over the
        passive crossings, against a 6 LSB window.
@@ -275,7 +275,7 @@ except where a status names another run.
        adds the flow's logic power to the power row's figure.
      - flow bench (power report at a conversion's activity, an estimate); goal
        converter_power_mw.
-     - met: 0.369 mW of logic, 10.52 mW in all
+     - met: 0.376 mW of logic, 10.80 mW in all (clean-clone CI of commit c701647)
    * - 25
      - The ripple counters' first flip-flop runs at up to a quarter of the ring rate (about
        0.9 GHz at ff_cold) but exists only as RTL in the whole-converter runs.

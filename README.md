@@ -71,8 +71,8 @@ source column below names what is extracted.
 | span_error | at most 2 LSB | 1.53 LSB at ss_cold (0.25 to 1.53) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | full_scale | at least 40 ns | 40.93 ns, no overflow | ff_cold | extracted | met |
 | dnl | at most 0.5 LSB | 0.23 LSB, 20 mismatch samples | tt | extracted | met |
-| power | at most 12 mW | 10.15 mW, logic not included | tt | extracted | met for the transistors |
-| power with the logic (goal converter_power_mw) | at most 12 mW | 10.53 mW, 10.15 mW and power_logic's 0.376 mW | tt | extracted and flow | met, logic estimated |
+| power | at most 12 mW | 10.43 mW, logic not included, clean-clone CI of `c701647` | tt | extracted | met for the transistors |
+| power with the logic (goal converter_power_mw) | at most 12 mW | 10.80 mW, 10.43 mW and power_logic's 0.376 mW, clean-clone CI of `c701647` | tt | extracted and flow | met, logic estimated |
 | phase_margin | at least 55 deg | 84.8 deg (84.8 to 96.3) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | startup | at most 5 % | 1.25 % (0.14 to 1.25) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | model_agreement | at most 3 % | 0.42 % at ff_cold (0.02 to 0.42), CI of `6a08e67` | tt, ss_cold, ss_hot, ff_cold | model against the extracted ring | met |
@@ -92,12 +92,12 @@ source column below names what is extracted.
 | flow_unconstrained | 0 | 0, sim | slow and fast libraries | flow | met |
 | power_logic | at most 0.5 mW | 0.376 mW, sim, an estimate at a conversion's activity | typical library | flow | met |
 | prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
-| prescaler_delay | 5.5 to 8.5 LSB | 6.62 to 6.87 LSB | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
-| idle_state_changes | 0 | 0, resting clock swing 386 to 478 mV, `signoff sim` of commit `381b6ad` | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
+| prescaler_delay | 5.5 to 8.5 LSB | 6.80 to 6.93 LSB, clean-clone CI of `c701647` | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
+| idle_state_changes | 0 | 0, resting clock swing 386 to 478 mV, clean-clone CI of `c701647` | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | converter_duty_low, _high | 40 to 60 % | 52.5 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | sampler_resolution | 0 wrong decisions | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | start_stop_events | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
-| close_stop_codes | 0 wrong codes | 0 | tt, ss_hot, ff_cold | extracted | met |
+| close_stop_codes | 0 wrong codes | 0, clean-clone CI of `c701647` | tt, ss_hot, ff_cold | extracted | met |
 | halt_crossings | at most 3 | 3 at ss_hot, 2 at the other corners | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met, no margin at ss_hot |
 | halt_runts | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
 | halt_partials | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic control | met |
@@ -285,6 +285,10 @@ at four corners (at most 3 minutes each), its fault's reruns at every corner and
 about 40 run-minutes by estimate. The flow bench took
 150 s of wall time on two cores in its `signoff sim` run on commit `7b18c19`. The close_stop
 bench has since gained a shot and a run at ff_cold, about 15 more run-minutes by estimate.
+The clean-clone `.ci/run` of commit `c701647` on another machine of the same size took 98
+minutes and 708 CPU minutes, with every unchanged bench about twice as slow per run, and it
+stopped three drift runs and the four model runs at their time limits, which are now 60 and
+15 minutes.
 
 | bench | runs | minutes |
 |---|---|---|
