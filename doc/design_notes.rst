@@ -380,7 +380,10 @@ Prescalers ran at rest with bcs passives at 85 C
    whole-converter span case at the ss point, which reads 32 and 705 (0.03 LSB). The converter
    takes about 0.36 mW more. The larger swing lowers the clock's level at its crossing, so the
    latch tail's lowest point is 0.18 V at ss_cold, and d is 6.2 to 7.2 LSB over the corners and
-   crossings. The figures of the seven-unit stage come from ``signoff sim`` runs of commit
+   crossings. The period drifts more over a 210 ns shot, 0.0065 to 0.0105 % over the four
+   corners against at most 0.0069 % before (drift bench, ss_hot in the clean-clone CI of
+   commit ``c701647`` and the others in ``signoff sim`` runs of ``bd336be``), within the
+   0.03 % row. The figures of the seven-unit stage come from ``signoff sim`` runs of commit
    ``145d4d3`` with the idle watch of commit ``381b6ad``, and those of the ten-unit stage from
    runs on the working tree that became ``381b6ad``.
 

@@ -87,7 +87,7 @@ source column below names what is extracted.
 | dnl_ss_hot | at most 0.5 LSB | 0.19 LSB (0.11 to 0.19), 10 mismatch samples | ss_hot | extracted | met |
 | span_error_mismatch | at most 2 LSB | 0.70 LSB (0.25 to 0.70), 5 mismatch samples | tt | extracted | met |
 | period_shot_difference | at most 0.03 % | 0.0019 % at ss_cold (0.0009 to 0.0019) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
-| period_drift | at most 0.03 % | 0.0069 % at ff_cold (0.0051 to 0.0069) | tt, ss_cold, ss_hot, ff_cold | extracted | met |
+| period_drift | at most 0.03 % | 0.0105 % at ss_cold (0.0065 to 0.0105), ss_hot from the clean-clone CI of `c701647`, the others from `signoff sim` runs of `bd336be` | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | period_start_states | at least 2 | 2 | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | flow_unconstrained | 0 | 0, sim | slow and fast libraries | flow | met |
 | power_logic | at most 0.5 mW | 0.376 mW, sim, an estimate at a conversion's activity | typical library | flow | met |
