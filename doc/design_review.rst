@@ -41,7 +41,7 @@ except where a status names another run.
      - Logic test cases 2 and 2b (stop swept in quarter-LSB steps at d = D - 1.75 to
        D + 1.75); prescaler bench prints d at every corner (project row prescaler_delay,
        5.5 to 8.5 LSB).
-     - met; d is 6.80 to 6.93 LSB against D = 7 (clean-clone CI of commit c701647)
+     - met; d is 6.80 to 6.93 LSB against D = 7 (signoff sim runs of commit bd336be)
    * - 3
      - One small tap buffer driving eight latch clock pairs leaves a third of the swing at the
        fast corner.

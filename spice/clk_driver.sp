@@ -13,8 +13,8 @@ XRlp1 vdd midp vss rppd w=1.5u l=15.4u
 XRln1 vdd midn vss rppd w=1.5u l=15.4u
 
 * Output stage tail, ten 50 uA units. The rppd loads fall to about 0.8 of their typical value
-* with bcs passives at 85 C, and the latches' clock pairs need about 0.29 V at rest to hold
-* there, so this current leaves 0.32 V at the worst crossing.
+* with bcs passives at 85 C, where the latches' clock pairs need up to about 0.29 V at rest to
+* hold, so this current leaves at least 0.31 V over the crossings.
 XMtail2 tail2 vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=10
 
 * output pair

@@ -48,15 +48,18 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 """
 
 
+def make_run(run, start, end):
+    run.mkdir(parents=True)
+    for name, stamp in (("run.sp", start), ("run.log", end)):
+        (run / name).write_text("x")
+        os.utime(run / name, (stamp, stamp))
+
+
 def make_spec(tmp_path, values):
     config = tmp_path / "crossings.toml"
     config.write_text(CONFIG)
     spec = tmp_path / "spec"
-    run = spec / "ring" / "hot"
-    run.mkdir(parents=True)
-    for name, stamp in (("run.sp", 1000), ("run.log", 1090)):
-        (run / name).write_text("x")
-        os.utime(run / name, (stamp, stamp))
+    make_run(spec / "ring" / "hot", 1000, 1090)
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
     (spec / "table.md").write_text(TABLE)
     return config, spec
@@ -108,11 +111,7 @@ def test_second_folder_fills_its_corner(tmp_path):
     config, spec = make_spec(tmp_path, "lsb,hot,22.0,ps,schematic\nlsb,cold,,ps,schematic\n"
                                        "drift,cold,,%,schematic\n")
     second = tmp_path / "second"
-    other_run = second / "ring_supply" / "cold"
-    other_run.mkdir(parents=True)
-    for name, stamp in (("run.sp", 2000), ("run.log", 2030)):
-        (other_run / name).write_text("x")
-        os.utime(other_run / name, (stamp, stamp))
+    make_run(second / "ring_supply" / "cold", 2000, 2030)
     (second / "values.csv").write_text("row,where,value,unit,netlist\nlsb,cold,33.0,ps,schematic\n"
                                        "drift,cold,3.5,%,schematic\n")
     (second / "table.md").write_text(TABLE.replace("5.5 | % | cold | 5.5 | 5.5 | missed", "3.5 | % | cold | 3.5 | 3.5 | met"))

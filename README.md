@@ -91,9 +91,9 @@ source column below names what is extracted.
 | period_start_states | at least 2 | 2 | tt, ss_cold, ss_hot, ff_cold | extracted | met |
 | flow_unconstrained | 0 | 0, sim | slow and fast libraries | flow | met |
 | power_logic | at most 0.5 mW | 0.376 mW, sim, an estimate at a conversion's activity | typical library | flow | met |
-| prescaler_counts | 0 missed | 0 | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
-| prescaler_delay | 5.5 to 8.5 LSB | 6.80 to 6.93 LSB, clean-clone CI of `c701647` | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
-| idle_state_changes | 0 | 0, resting clock swing 386 to 478 mV, clean-clone CI of `c701647` | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
+| prescaler_counts | 0 missed | 0, `signoff sim` runs of `bd336be` | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
+| prescaler_delay | 5.5 to 8.5 LSB | 6.80 to 6.93 LSB, `signoff sim` runs of `bd336be` | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
+| idle_state_changes | 0 | 0, resting clock swing 386 to 478 mV, `signoff sim` runs of `bd336be` | tt, ss_cold, ss_hot, ff_cold | extracted ring, schematic prescaler | met |
 | converter_duty_low, _high | 40 to 60 % | 52.5 to 54.3 % | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | sampler_resolution | 0 wrong decisions | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
 | start_stop_events | 0 | 0 | tt, ss_cold, ss_hot, ff_cold | schematic | met |
